@@ -1,0 +1,55 @@
+# armox build and checks
+
+PDK_ROOT ?= /opt/pdk
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+export LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+RTL := rtl/armox_ctrl.sv
+COSIM := build/cosim/armox_ctrl_cosim.so
+GATES := build/gates/armox_ctrl_gates.spice
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cosim gates step test unit signoff clean
+
+all: cosim gates
+
+cosim: $(COSIM)
+gates: $(GATES)
+
+# Verilate the control for d_cosim. vlnggen names its library after the first
+# .v file, and there is none, so the library is renamed. The output order that
+# it parsed must be the wrapper's, or every bench would read the wrong bits.
+$(COSIM): rtl/armox_ctrl_cosim.sv $(RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module armox_ctrl_cosim -Wall -Wno-DECLFILENAME \
+		$(abspath rtl/armox_ctrl_cosim.sv) $(abspath $(RTL)) > vlnggen.log 2>&1 \
+		|| { tail -20 vlnggen.log; exit 1; }
+	grep -o 'VL_DATA([0-9]*,[a-z_]*' build/cosim/_obj_dir/outputs.h | cut -d, -f2 | paste -sd' ' \
+		| grep -qx 'switches result' || { echo "vlnggen reordered the outputs"; exit 1; }
+	mv build/cosim/.so $@
+
+# Synthesise the control to the kit's cells and write it as SPICE
+build/gates/armox_ctrl.json: $(RTL) scripts/synth.tcl
+	mkdir -p build/gates
+	TMPDIR=/tmp yosys -q -l build/gates/yosys.log -c scripts/synth.tcl > /dev/null
+
+$(GATES): build/gates/armox_ctrl.json scripts/gates_spice.py
+	python3 scripts/gates_spice.py $< $(HD_SPICE) $@
+
+# Run the main job: the tracked +50 mV step at one corner
+step: all
+	signoff sim signoff/armox.toml step --corner $(CORNER)
+
+unit:
+	python3 -m unittest discover -s tests -v
+
+# Sign off every configuration, whole
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: all unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+armox noise: the AZ network and the comparator referred to the sensor, an estimate from .noise
+
+* ngspice has no periodic noise analysis, so the clocked channel is taken in
+* three frozen states. Each noise source counts once for every instant that
+* samples it, integrated over 9.4 kHz to 10 GHz: below 1/(2*pi*17 us), the time
+* from the AZ to the +50 mV crossing at ss_hot, the AZ cancels it.
+*   AZ: both preamplifiers in AZ, the sensor on C_S. The noise on VX (with
+*       vcm's, through preamp1) and on preamp2's input is held when AZ opens.
+*   sensor sampling: AZ open, the sensor switch still on. The noise on VX is
+*       held when the switch opens (kT/C_S with the sensor's resistance).
+*   conversion: AZ and the sensor switch open, C_S's plate on ground. The
+*       comparator's output noise over its gain is its input noise at the
+*       crossing, vcm's second sample among it.
+* The latch is clocked and left out; its noise is divided by both gains.
+* The ramp stays in reset, so its current's noise during a ramp is left out.
+
+.options sparse
+.param az_level=1 sens_level=1 gnd_level=0
+
+vdd vdd 0 {vdd}
+
+* references through their output impedance
+vref_source vref_source 0 {vref}
+rref vref_source vref 100
+vstart_source vstart_source 0 dc {vstart} ac 0
+rstart vstart_source vstart 1k
+
+* sensor at the 0.35 V baseline
+vsens_supply vsens_supply 0 dc {vsens} ac 0
+rsensor vsens_supply vsens 41.43k
+rload vsens 0 10k
+
+* static controls
+vaz az 0 {az_level*vdd}
+vsens_switch ph_sens 0 {sens_level*vdd}
+vgnd_switch ph_gnd 0 {gnd_level*vdd}
+vdac dac 0 0
+vrst rst 0 {vdd}
+vwide wide 0 0
+vclk clk_latch 0 0
+
+* channel, held in one phase
+xbias vdd 0 vref ib1 ib2 ib3 vcm armox_bias
+xvi vdd 0 vref ib3 iramp armox_vi
+xramp vdd 0 iramp vstart rst wide ramp armox_ramp
+xfront vdd 0 vsens vref ramp ph_sens ph_gnd az dac dac dac dac dac dac dac dac vcm ib1 out1 armox_front
+xcc2 in2 out1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xpre2 vdd 0 in2 vcm out2 az ib2 armox_preamp
+xlatch vdd 0 out2 vcm clk_latch cmp armox_latch
+
+* Hold VX and preamp2's input at their AZ points while the switches are open.
+* These noiseless paths close the loops below 1 kHz, under the band, and
+* carry the switches' leakage with a few millivolts of drop.
+rhold1 out1 xfront.vx 1g noisy=0
+rhold2 out2 in2 10g noisy=0
+
+.control
+* AZ: the held noise of VX and of preamp2's input, and vcm's
+noise v(xfront.vx) vsens_supply dec 20 9.4k 10g
+set az_vx = "$&onoise_total"
+noise v(in2) vsens_supply dec 20 9.4k 10g
+set az_in2 = "$&onoise_total"
+noise v(vcm) vsens_supply dec 20 9.4k 10g
+set vcm_rms = "$&onoise_total"
+
+* sensor sampling: the held noise of VX, and k_S
+alterparam az_level=0
+reset
+noise v(xfront.vx) vsens_supply dec 20 9.4k 10g
+set sens_vx = "$&onoise_total"
+alter @vsens_supply[acmag] = 1
+ac lin 1 10k 10k
+let k_ratio = abs(v(xfront.vx) / v(vsens))
+set k_s = "$&k_ratio"
+alter @vsens_supply[acmag] = 0
+
+* conversion: the comparator's noise over its gain from VX
+alterparam sens_level=0
+alterparam gnd_level=1
+reset
+alter @vstart_source[acmag] = 1
+ac lin 1 10k 10k
+let gain_ratio = abs(v(out2) / v(xfront.vx))
+set gain_out2 = "$&gain_ratio"
+let gain_ratio = abs(v(in2) / v(xfront.vx))
+set gain_in2 = "$&gain_ratio"
+alter @vstart_source[acmag] = 0
+noise v(out2) vsens_supply dec 20 9.4k 10g
+let conv_vx = onoise_total / $gain_out2
+
+* sum at VX, refer to the sensor
+let total_vx = sqrt($az_vx^2 + ($az_in2 / $gain_in2)^2 + $sens_vx^2 + conv_vx^2)
+let noise_uv = 1e6 * total_vx / $k_s
+let vcm_uv = 1e6 * $vcm_rms
+let az_uv = 1e6 * $az_vx / $k_s
+let sens_uv = 1e6 * $sens_vx / $k_s
+let conv_uv = 1e6 * conv_vx / $k_s
+echo "k_s = $k_s"
+echo "az_uv = $&az_uv"
+echo "sens_uv = $&sens_uv"
+echo "conv_uv = $&conv_uv"
+echo "vcm_uv = $&vcm_uv"
+echo "noise_uv = $&noise_uv"
+.endc
+.end
