@@ -1,77 +1,83 @@
-* armox auto-zero loops
+armox loops: the V-to-I loop and each preamplifier's AZ loop, with their real loads
 
-* rail
+* The channel is held with both preamplifiers in AZ, the sensor on C_S and the
+* ramp in reset. Each loop feeds its input straight back, so a test signal at
+* the other input gives the loop gain without breaking the loop:
+*   V-to-I:   the pair compares vref with the resistor's top (fb), so
+*             H = v(fb)/v(vref) = T/(1+T) and T = H/(1-H).
+*   preamps:  the AZ switch ties out to inn, so T = v(inn)/(v(inp) - v(inn)),
+*             with the signal in series with vcm at that preamplifier's inp.
+
 vdd vdd 0 {vdd}
 
-* bias stand-ins, current sinks from ib as the bias block's mirrors are
-ib1 ib1 0 2.5u
-ib2 ib2 0 1.0u
+* references through their output impedance, vref carrying the V-to-I's test signal
+vref_source vref_source 0 dc {vref} ac 0
+rref vref_source vref 100
+vstart_source vstart_source 0 {vstart}
+rstart vstart_source vstart 1k
 
-* vcm stand-ins with the bias block's output impedance, a separate copy for each preamp
-* The AC test signal rides on each in turn.
-vcm1_src vcm1_src 0 dc 0.40 ac 0
-rvcm1 vcm1_src vcm1 50k
-cvcm1 vcm1 0 40p
-vcm2_src vcm2_src 0 dc 0.40 ac 0
-rvcm2 vcm2_src vcm2 50k
-cvcm2 vcm2 0 40p
+* sensor at the 0.35 V baseline
+vsens_supply vsens_supply 0 {vsens}
+rsensor vsens_supply vsens 41.43k
+rload vsens 0 10k
 
-* input network stand-in: VX as 24 pF of MIM units to ground
-xcx1 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx2 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx3 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx4 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx5 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx6 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx7 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx8 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx9 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx10 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx11 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx12 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx13 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* both preamps in AZ, C_c2 between them, the latch on preamp2
+* static controls: AZ, sensor on, DAC on ground, ramp in reset, latch idle
 vaz az 0 {vdd}
-x1 vdd 0 vx vcm1 out1 az ib1 armox_preamp
-Cw_out1 out1 0 20f
-xcc2 out1 in2 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-x2 vdd 0 in2 vcm2 out2 az ib2 armox_preamp
-Cw_out2 out2 0 20f
-vclk clk 0 0
-x3 vdd 0 out2 vcm2 clk cmp armox_latch
-Cw_cmp cmp 0 20f
+vsens_switch ph_sens 0 {vdd}
+vgnd_switch ph_gnd 0 0
+vdac dac 0 0
+vrst rst 0 {vdd}
+vwide wide 0 0
+vclk clk_latch 0 0
 
-.save v(vx) v(vcm1) v(in2) v(vcm2)
+* channel, with a test source in series with vcm at each preamplifier
+xbias vdd 0 vref ib1 ib2 ib3 vcm armox_bias
+xvi vdd 0 vref ib3 iramp armox_vi
+xramp vdd 0 iramp vstart rst wide ramp armox_ramp
+vtest1 vcm1 vcm dc 0 ac 0
+xfront vdd 0 vsens vref ramp ph_sens ph_gnd az dac dac dac dac dac dac dac dac vcm1 ib1 out1 armox_front
+xcc2 in2 out1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+vtest2 vcm2 vcm dc 0 ac 0
+xpre2 vdd 0 in2 vcm2 out2 az ib2 armox_preamp
+xlatch vdd 0 out2 vcm clk_latch cmp armox_latch
+Cw_out1 out1 0 30f
+Cw_out2 out2 0 20f
 
 .control
-set noaskquit
 op
 
-* The loop is opened at the pair's input: with the AZ switch closed, out and inn follow inp,
-* and the loop gain is v(inn)/(v(inp) - v(inn)) with the test signal on inp.
-alter @vcm1_src[acmag] = 1
-ac dec 40 1k 1g
-let loop1 = v(vx)/(v(vcm1) - v(vx))
-meas ac fc1 when vdb(loop1)=0 fall=1
-let ph1 = 180*cph(loop1)/pi
-meas ac phase1 find ph1 at=fc1
-let pm1 = 180 + phase1
-echo "az_pm_deg = $&pm1"
-let fc1_mhz = fc1/1e6
-echo "preamp1_crossover_mhz = $&fc1_mhz"
+* V-to-I loop
+alter @vref_source[acmag] = 1
+ac dec 40 10 1g
+let vi_loop = (v(xvi.fb) / v(vref)) / (1 - v(xvi.fb) / v(vref))
+meas ac vi_fc when vdb(vi_loop)=0 fall=1
+let vi_phase = 180 * cph(vi_loop) / pi
+meas ac vi_phase_fc find vi_phase at=vi_fc
+let vi_pm_deg = 180 + vi_phase_fc
+let vi_crossover_mhz = vi_fc / 1e6
+echo "vi_crossover_mhz = $&vi_crossover_mhz"
+echo "vi_pm_deg = $&vi_pm_deg"
+alter @vref_source[acmag] = 0
 
-alter @vcm1_src[acmag] = 0
-alter @vcm2_src[acmag] = 1
+* preamp1 in AZ with the input network on VX
+alter @vtest1[acmag] = 1
 ac dec 40 1k 1g
-let loop2 = v(in2)/(v(vcm2) - v(in2))
-meas ac fc2 when vdb(loop2)=0 fall=1
-let ph2 = 180*cph(loop2)/pi
-meas ac phase2 find ph2 at=fc2
-let pm2 = 180 + phase2
-echo "az_pm_deg = $&pm2"
-let fc2_mhz = fc2/1e6
-echo "preamp2_crossover_mhz = $&fc2_mhz"
+let az1_loop = v(xfront.vx) / (v(vcm1) - v(xfront.vx))
+meas ac az1_fc when vdb(az1_loop)=0 fall=1
+let az1_phase = 180 * cph(az1_loop) / pi
+meas ac az1_phase_fc find az1_phase at=az1_fc
+let az1_pm = 180 + az1_phase_fc
+echo "az_pm_deg = $&az1_pm"
+alter @vtest1[acmag] = 0
+
+* preamp2 in AZ behind C_c2, the latch on its output
+alter @vtest2[acmag] = 1
+ac dec 40 1k 1g
+let az2_loop = v(in2) / (v(vcm2) - v(in2))
+meas ac az2_fc when vdb(az2_loop)=0 fall=1
+let az2_phase = 180 * cph(az2_loop) / pi
+meas ac az2_phase_fc find az2_phase at=az2_fc
+let az2_pm = 180 + az2_phase_fc
+echo "az_pm_deg = $&az2_pm"
 .endc
-
 .end

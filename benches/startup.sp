@@ -1,47 +1,49 @@
-* armox bias start-up
+armox bias start-up: the whole channel on a rail ramp of t_ramp
+
+* The channel is held as the logic holds it in reset: both preamplifiers in AZ,
+* the sensor on C_S, the DAC at 0 and the ramp in reset, each control tied to
+* the rising rail. The beta multiplier's current is the drain current of its
+* NMOS diode (xn1).
 
 .param t_ramp=1e-6
 .csparam t_ramp={t_ramp}
 .csparam t_stop={t_ramp+40u}
 
-* rail ramps from 0, references already up
+.include ../spice/armox_analog.spice
+
+* rail ramps from 0, the references are already up
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
-vref vref_src 0 {vref}
-rref vref_src vref 1k
+vref_source vref_source 0 {vref}
+rref vref_source vref 100
+vstart_source vstart_source 0 {vstart}
+rstart vstart_source vstart 1k
 
-* bias, consumers of ib1 and ib2 stood in by PMOS diodes with meters
-xbias vdd 0 vref ib1 ib2 ib3 vcm armox_bias
-vm1 vdd d1 0
-vm2 vdd d2 0
-xd1 ib1 ib1 d1 d1 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xd2 ib2 ib2 d2 d2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* sensor at the 0.35 V baseline
+vsens_supply vsens_supply 0 {vsens}
+rsensor vsens_supply vsens 41.43k
+rload vsens 0 10k
 
-* converter on ib3, its output into a PMOS diode standing in for the ramp's input
-xvi vdd 0 vref ib3 iin armox_vi
-xd3 iin iin vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=20 as=0.348 ad=0.348 ps=2.98 pd=2.98
+xa vdd 0 vsens vref vstart 0 vdd vdd vdd 0 0 0 0 0 0 0 0 0 vdd 0 0 cmp armox_analog
 
-.save i(vm2) v(vdd)
+.save v(vdd) @m.xa.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
 
-* ib2 is a 1:1 copy of the beta multiplier's branch current
 .control
-let step = t_ramp/200
+let step = t_ramp / 200
 if step > 100n
   let step = 100n
 end
 tran $&step $&t_stop
-let ib = i(vm2)
-let final = ib[length(ib)-1]
-let outside = abs(ib - final) gt 0.02*abs(final)
-let t_last = vecmax(outside*time)
-let t_95 = 0.95*t_ramp
-let settle = t_last - t_95
+let ib = @m.xa.xbias.xn1.msky130_fd_pr__nfet_01v8[id]
+let final = ib[length(ib) - 1]
+let outside = abs(ib - final) gt 0.02 * abs(final)
+let t_last = vecmax(outside * time)
+let settle = t_last - 0.95 * t_ramp
 if settle < 0
   let settle = 0
 end
-let settle_us = settle*1e6
-let bias_ua = final*1e6
+let settle_us = settle * 1e6
+let bias_ua = final * 1e6
 echo "settle_us = $&settle_us"
 echo "bias_ua = $&bias_ua"
 .endc
-
 .end
