@@ -30,10 +30,13 @@ $(COSIM): rtl/armox_ctrl_cosim.sv $(RTL)
 		| grep -qx 'switches result' || { echo "vlnggen reordered the outputs"; exit 1; }
 	mv build/cosim/.so $@
 
-# Synthesise the control to the kit's cells and write it as SPICE
+# Synthesise the control to the kit's cells and write it as SPICE. The power
+# bench runs these cells as transistors, so its netlist waits 32 clocks after
+# reset in place of 1024, which would take the run three times as long; the
+# counter, the state and every register are the same cells.
 build/gates/armox_ctrl.json: $(RTL) scripts/synth.tcl
 	mkdir -p build/gates
-	TMPDIR=/tmp yosys -q -l build/gates/yosys.log -c scripts/synth.tcl > /dev/null
+	WAIT_CLOCKS=32 TMPDIR=/tmp yosys -q -l build/gates/yosys.log -c scripts/synth.tcl > /dev/null
 
 $(GATES): build/gates/armox_ctrl.json scripts/gates_spice.py
 	python3 scripts/gates_spice.py $< $(HD_SPICE) $@

@@ -1,5 +1,7 @@
 * armox channel testbench harness
 
+.options klu
+
 * clock with 1 ns edges through 50 ohm
 vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
 rclk clk_source clk 50

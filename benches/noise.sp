@@ -6,8 +6,12 @@ armox noise: the AZ network and the comparator referred to the sensor, an estima
 * from the AZ to the +50 mV crossing at ss_hot, the AZ cancels it.
 *   AZ: both preamplifiers in AZ, the sensor on C_S. The noise on VX (with
 *       vcm's, through preamp1) and on preamp2's input is held when AZ opens.
-*   sensor sampling: AZ open, the sensor switch still on. The noise on VX is
-*       held when the switch opens (kT/C_S with the sensor's resistance).
+*   sensor sampling: AZ open, the sensor switch still on. The part of VX's
+*       noise that the sensor's path adds (kT/C_S with the sensor's
+*       resistance) is held when the switch opens. It is taken as the
+*       difference of VX's noise with the switch on and with the plate on
+*       ground, so the plate drivers' and the ramp's noise, which goes on
+*       after the switch opens, is counted at the crossing instead.
 *   conversion: AZ and the sensor switch open, C_S's plate on ground. The
 *       comparator's output noise over its gain is its input noise at the
 *       crossing, vcm's second sample among it.
@@ -67,7 +71,7 @@ set vcm_rms = "$&onoise_total"
 alterparam az_level=0
 reset
 noise v(xfront.vx) vsens_supply dec 20 9.4k 10g
-set sens_vx = "$&onoise_total"
+set sens_on_vx = "$&onoise_total"
 alter @vsens_supply[acmag] = 1
 ac lin 1 10k 10k
 let k_ratio = abs(v(xfront.vx) / v(vsens))
@@ -85,6 +89,9 @@ set gain_out2 = "$&gain_ratio"
 let gain_ratio = abs(v(in2) / v(xfront.vx))
 set gain_in2 = "$&gain_ratio"
 alter @vstart_source[acmag] = 0
+noise v(xfront.vx) vsens_supply dec 20 9.4k 10g
+let sens_value = sqrt($sens_on_vx^2 - onoise_total^2)
+set sens_vx = "$&sens_value"
 noise v(out2) vsens_supply dec 20 9.4k 10g
 let conv_vx = onoise_total / $gain_out2
 

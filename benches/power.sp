@@ -1,8 +1,10 @@
 armox power: the channel and its logic as the kit's transistors, tracking and converting
 
 * The logic is the Yosys netlist of the control on the kit's standard cells, so
-* its switching current comes from the same rail. The search runs from 53.2 to
-* 65.0 us, then the zero-change conversion and the +50 mV one.
+* its switching current comes from the same rail. That netlist waits 32 clocks
+* after reset (see the Makefile), so the search runs from 3.65 to 15.45 us,
+* then the zero-change conversion and the +50 mV one. The power is averaged
+* from the search's start to the end of the +50 mV conversion.
 
 .include channel.inc
 .include $ROOT/build/gates/armox_ctrl_gates.spice
@@ -19,7 +21,7 @@ vtrack track_i_source 0 0
 rtrack track_i_source track_i 50
 
 * R_S: 41.43 kohm (0.35 V), then 35.0 kohm (+50 mV)
-vrs rs 0 pwl(0 41.43k 68u 41.43k 68.01u 35.0k)
+vrs rs 0 pwl(0 41.43k 18.5u 41.43k 18.51u 35.0k)
 
 * control logic
 xlogic clk rst_n range_i track_i cmp az1 az2 ph_sens ph_gnd d7 d6 d5 d4 d3 d2 d1 d0 ramp_rst wide latch_en
@@ -32,13 +34,13 @@ Cw_valid valid 0 5f
 Cw_range_o range_o 0 5f
 
 .save v(valid) v(vdd) vdd#branch
-.tran 20n 92u
+.tran 20n 38u
 
 .control
 run
-meas tran t_step when v(valid)=0.9 rise=2 td=10u
+meas tran t_step when v(valid)=0.9 rise=2 td=3u
 let rail_power = -v(vdd) * vdd#branch
-meas tran power_w avg rail_power from=53.2u to=$&t_step
+meas tran power_w avg rail_power from=3.65u to=$&t_step
 let power_uw = power_w * 1e6
 echo "power_uw = $&power_uw"
 .endc

@@ -1,6 +1,9 @@
 // armox conversion control
 
-module armox_ctrl (
+module armox_ctrl #(
+    // Clocks from reset to the first search, longer than the bias's start-up
+    parameter int WAIT_CLOCKS = 1024
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       range_i,
@@ -22,7 +25,6 @@ module armox_ctrl (
     output logic       udr
 );
 
-    localparam int WAIT_CLOCKS   = 1024;
     localparam int AZ_CLOCKS     = 40;
     localparam int STEP_CLOCKS   = 24;
     // The ramp node carries C_RAMP plus C_R in series with VX, so it needs

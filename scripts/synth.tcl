@@ -1,7 +1,8 @@
 # armox control synthesis for the power bench
 set liberty $::env(LIBERTY)
+set wait_clocks $::env(WAIT_CLOCKS)
 
-yosys read_slang rtl/armox_ctrl.sv
+yosys read_slang -G WAIT_CLOCKS=$wait_clocks rtl/armox_ctrl.sv
 yosys synth -top armox_ctrl -flatten
 
 # Map to the kit's cells, leaving out the low-power and probe cells
