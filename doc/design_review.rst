@@ -62,13 +62,13 @@ Budgets
      - Cascoded tail, preamp1 rail rejection of at least 60 dB at 1 MHz,
        supply budget in uV at VX.
      - ``preamp``: rail rejection 72.8 to 77.7 dB at 1 MHz over five corners.
-       ``psrr``: PSRR_FIGURES.
+       ``psrr``: the +50 mV code moves by at most 1 code at tt, ss_hot, ss_cold and ff_hot.
    * - B (noted)
      - kT/C_S sampled when the sensor switch opens was missing from the
        noise budget.
      - medium
      - Counted in the noise bench as its own sampled term.
-     - ``noise`` at ss_hot: NOISE_FIGURES.
+     - ``noise`` at ss_hot: 16 uV of the 166 uV total referred to the sensor.
 
 Ordinary operation
 ------------------
@@ -97,7 +97,7 @@ Ordinary operation
      - high
      - The op-amp's second stage is the pass device, with the Miller
        capacitor and a 25 kohm nulling resistor from its drain.
-     - ``loops``: vi_pm_deg 75.8 at tt. LOOPS_FIGURES
+     - ``loops``: vi_pm_deg 68.7 (ff_hot) to 82.3 (ss_cold) over the five corners.
 
 Limits, errors and mode changes
 -------------------------------
@@ -145,7 +145,7 @@ Limits, errors and mode changes
        in triode, and the rail moves its current.
      - high
      - VCM 0.41 V, at least 0.3 V across the tail.
-     - ``psrr``: tail_vds_min_v TAIL_FIGURES.
+     - ``psrr``: at least 0.55 V across preamp1's tail at ss_cold with the sine on the rail (tail_vds_min_v), 0.73 V at ss_hot.
    * - L5
      - A track or range request mid-conversion leaves a result beside a
        baseline or range it was not taken against.
@@ -160,7 +160,7 @@ Limits, errors and mode changes
      - high
      - Units of 96 um2 in strong inversion (overdrive 0.33 to 0.38 V),
        separate instances.
-     - ``ramp`` with 10 mismatch samples: RAMP_FIGURES.
+     - ``ramp`` with 10 mismatch samples, loaded by the whole channel: ratio 3.980 to 4.037 at ss_hot, ss_cold and ff_cold.
    * - L7
      - A minimum AZ switch leaks hundreds of pA on the floating VX at
        ff_hot.
@@ -206,5 +206,5 @@ Cases from the second review
      - high
      - 42 pF of decoupling with a 32 kohm Thevenin resistance (RC 1.8 us at
        ss_hot), and the real divider in the noise bench at both instants.
-     - ``noise`` at ss_hot: vcm_uv VCM_FIGURE at each instant. The row is
+     - ``noise`` at ss_hot: 10 uV on vcm at each instant, 33 uV at the sensor. The row is
        still open for other reasons (see ``signoff/pending``).

@@ -20,6 +20,16 @@ def convert(netlist, cells=CASES / "cells.spice"):
         return done, output.read_text() if output.exists() else ""
 
 
+def convert_changed(change):
+    """Convert the test design after change(module) has edited it."""
+    design = json.loads((CASES / "toggle.json").read_text())
+    change(design["modules"]["toggle"])
+    with tempfile.NamedTemporaryFile("w", suffix=".json") as handle:
+        json.dump(design, handle)
+        handle.flush()
+        return convert(handle.name)
+
+
 class GatesSpice(unittest.TestCase):
 
     def test_pins_follow_the_kit_order(self):
@@ -40,12 +50,7 @@ class GatesSpice(unittest.TestCase):
 
     def test_unknown_cell_fails(self):
         print("gates_spice: a cell missing from the kit fails")
-        design = json.loads((CASES / "toggle.json").read_text())
-        design["modules"]["toggle"]["cells"]["flop0"]["type"] = "sky130_fd_sc_hd__nokit_1"
-        with tempfile.NamedTemporaryFile("w", suffix=".json") as handle:
-            json.dump(design, handle)
-            handle.flush()
-            done, text = convert(handle.name)
+        done, text = convert_changed(lambda module: module["cells"]["flop0"].update(type="sky130_fd_sc_hd__nokit_1"))
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("nokit", done.stderr)
         self.assertEqual(text, "")
@@ -64,12 +69,7 @@ class GatesSpice(unittest.TestCase):
 
     def test_unconnected_pin_fails(self):
         print("gates_spice: a cell pin left open fails")
-        design = json.loads((CASES / "toggle.json").read_text())
-        del design["modules"]["toggle"]["cells"]["flop0"]["connections"]["RESET_B"]
-        with tempfile.NamedTemporaryFile("w", suffix=".json") as handle:
-            json.dump(design, handle)
-            handle.flush()
-            done, _ = convert(handle.name)
+        done, _ = convert_changed(lambda module: module["cells"]["flop0"]["connections"].pop("RESET_B"))
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("RESET_B", done.stderr)
 
