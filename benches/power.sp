@@ -23,8 +23,12 @@ rtrack track_i_source track_i 50
 * R_S: 41.43 kohm (0.35 V), then 35.0 kohm (+50 mV)
 vrs rs 0 pwl(0 41.43k 18.5u 41.43k 18.51u 35.0k)
 
-* control logic
-xlogic clk rst_n range_i track_i cmp az1 az2 ph_sens ph_gnd d7 d6 d5 d4 d3 d2 d1 d0 ramp_rst wide latch_en
+* control logic behind its clock buffer
+* The bench's 1 ns clock edge on 70 flip-flops directly would race the fastest
+* flip-flop's output against the slowest one's sampling, so the logic's clock
+* is buffered as its clock tree will be.
+xclock_buffer clk 0 0 vdd vdd clk_logic sky130_fd_sc_hd__clkbuf_16
+xlogic clk_logic rst_n range_i track_i cmp az1 az2 ph_sens ph_gnd d7 d6 d5 d4 d3 d2 d1 d0 ramp_rst wide latch_en
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + baseline7 baseline6 baseline5 baseline4 baseline3 baseline2 baseline1 baseline0
 + range_o valid ovr udr vdd 0 armox_ctrl_gates
@@ -33,11 +37,13 @@ xlogic clk rst_n range_i track_i cmp az1 az2 ph_sens ph_gnd d7 d6 d5 d4 d3 d2 d1
 Cw_valid valid 0 5f
 Cw_range_o range_o 0 5f
 
-.save v(valid) v(vdd) vdd#branch
-.tran 20n 38u
+.save v(valid) v(az1) v(vdd) vdd#branch
+.tran 20n 45u
 
 .control
 run
+meas tran t_az when v(az1)=0.9 fall=1
+meas tran t_zero when v(valid)=0.9 rise=1 td=3u
 meas tran t_step when v(valid)=0.9 rise=2 td=3u
 let rail_power = -v(vdd) * vdd#branch
 meas tran power_w avg rail_power from=3.65u to=$&t_step

@@ -51,11 +51,36 @@ down by mirrors, so the LSB follows only R times C.
 
 ## Results
 
-Every figure below comes from a schematic simulation (no block is drawn yet) of the named bench
-with `signoff sim signoff/armox.toml BENCH --corner CORNER`, with the logic co-simulated where
-the bench runs the channel. The limits are the specification's.
+Every figure below is from the schematic (no block is drawn yet), simulated by the named bench
+in the CI run of `make test` in a clean clone on 2026-12-22, which runs `signoff run
+signoff/armox.toml`. The logic is co-simulated in d_cosim where a bench runs the channel. The
+limits are the specification's, except that of the 0.95 V baseline, a row of the channel's own
+configuration.
 
-RESULTS_TABLE
+| row (bench.figure) | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| +50 mV fine step, codes (step.step_codes) | 190..210 at tt, 130..270 | 197 | 259 | 251 | 151 | 145 |
+| zero-change fine code after tracking 0.35 V (step.zero_codes) | 0..40 | 12 | 13 | 13 | 9 | 11 |
+| zero-change code after tracking 0.95 V (baseline.zero_codes) | 0..40 at ss_cold | | | 20 | | |
+| +200 mV wide step, codes (wide.step_codes) | 190..210 at tt, 130..270 | 199 | 261 | 253 | 154 | 147 |
+| wide-to-fine slope, 10 mismatch samples (ramp.ratio) | 3.94..4.06 | 3.983..4.032 | 3.983..4.028 | 3.980..4.037 | 3.986..4.028 | 3.985..4.036 |
+| code move under a 1 MHz, 20 mV rail sine (psrr.shift_codes) | at most 3 | 1 | 1 | 1 | 0 | 0 |
+| noise at the sensor, rms, .noise estimate (noise.noise_uv) | at most 120 at ss_hot | | 166 (open) | | | |
+| power with the logic as transistors, uW (power.power_uw) | at most 220 at tt | POWER_UW | | | | |
+| V-to-I phase margin, degrees (loops.vi_pm_deg) | at least 60 | 75.8 | 76.9 | 82.3 | 68.7 | 73.6 |
+| AZ phase margins, preamp1 and preamp2 (loops.az_pm_deg) | at least 60 | 92.9, 83.9 | 91.5, 93.1 | 92.2, 88.0 | 95.2, 81.2 | 93.9, 78.0 |
+| bias settling after a 1 us / 1 ms rail ramp, us (startup.settle_us) | at most 20 | 0.78 / 0 | 1.17 / 0 | 1.27 / 0 | 0.48 / 0 | 0.47 / 0 |
+| bias current at the end of start-up, uA (startup.bias_ua) | at least 0.1 | 0.94 | 0.92 | 0.73 | 1.24 | 1.00 |
+
+The step bench also prints figures that no row judges: the baseline code is 91 for 0.35 V at every corner (91.1 ideal), and the
+zero-change code after a wide conversion of 0.55 V (550 codes at tt) is within 2 codes of the one
+before it at every corner (13 at tt, 15 at ss_hot). psrr prints the least voltage across
+preamp1's tail under the sine, 0.55 V at ss_cold.
+
+The power bench runs the control logic as the kit's transistors from its Yosys netlist. That
+netlist is synthesised with a 32-clock wait after reset in place of 1024, because 1024 clocks of
+3,400 transistors would take the run past an hour; its counter, state and registers are the same
+cells, and the power is averaged over the search and two conversions, after the wait.
 
 Rows not met yet, and every part not built yet, are listed in `signoff/pending`, which CI
 prints.
