@@ -121,3 +121,20 @@ Noise bench hold resistors
    comparator's gain was lost and its input noise read 121 mV. Noiseless
    1 Gohm and 10 Gohm holds keep the loops below the band with millivolts of
    drop.
+
+Power bench past its time limit
+   With the logic as 3,400 of the kit's transistors, the power bench took
+   about 0.06 s a time point, and the 1024-clock wait after reset alone would
+   have taken over 25 minutes. The power bench's netlist is synthesised with
+   a 32-clock wait (the counter, state and registers are the same cells), and
+   the bench uses KLU, which cut the run by a third.
+
+Gate-level logic miscounted
+   In the power bench the search steps of the transistor-level logic lasted
+   24, 62 and 28 clocks and kept the wrong bits, while the same netlist in
+   Icarus counted exactly. That the bench's 1 ns clock edge went straight to
+   70 flip-flops, so the fastest one's output changed while the slowest one was
+   still sampling, was the first suspicion. The logic's clock now passes a
+   clkbuf_16, as its clock tree will, but the second search step still ran
+   past 96 clocks, so the cause is not found yet. The power row stays open
+   until it is.

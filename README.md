@@ -66,7 +66,7 @@ configuration.
 | wide-to-fine slope, 10 mismatch samples (ramp.ratio) | 3.94..4.06 | 3.983..4.032 | 3.983..4.028 | 3.980..4.037 | 3.986..4.028 | 3.985..4.036 |
 | code move under a 1 MHz, 20 mV rail sine (psrr.shift_codes) | at most 3 | 1 | 1 | 1 | 0 | 0 |
 | noise at the sensor, rms, .noise estimate (noise.noise_uv) | at most 120 at ss_hot | | 166 (open) | | | |
-| power with the logic as transistors, uW (power.power_uw) | at most 220 at tt | POWER_UW | | | | |
+| power with the logic as transistors, uW (power.power_uw) | at most 220 at tt | not measured (open) | | | | |
 | V-to-I phase margin, degrees (loops.vi_pm_deg) | at least 60 | 75.8 | 76.9 | 82.3 | 68.7 | 73.6 |
 | AZ phase margins, preamp1 and preamp2 (loops.az_pm_deg) | at least 60 | 92.9, 83.9 | 91.5, 93.1 | 92.2, 88.0 | 95.2, 81.2 | 93.9, 78.0 |
 | bias settling after a 1 us / 1 ms rail ramp, us (startup.settle_us) | at most 20 | 0.78 / 0 | 1.17 / 0 | 1.27 / 0 | 0.48 / 0 | 0.47 / 0 |
@@ -80,7 +80,9 @@ preamp1's tail under the sine, 0.55 V at ss_cold.
 The power bench runs the control logic as the kit's transistors from its Yosys netlist. That
 netlist is synthesised with a 32-clock wait after reset in place of 1024, because 1024 clocks of
 3,400 transistors would take the run past an hour; its counter, state and registers are the same
-cells, and the power is averaged over the search and two conversions, after the wait.
+cells, and the power is to be averaged over the search and two conversions, after the wait. The
+power row is not measured yet: at the transistor level that netlist miscounts its search steps,
+although it counts exactly in Icarus, and the cause is still open (see `doc/failures.rst`).
 
 Rows not met yet, and every part not built yet, are listed in `signoff/pending`, which CI
 prints.
