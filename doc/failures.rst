@@ -132,9 +132,9 @@ Power bench past its time limit
 Gate-level logic miscounted
    In the power bench the search steps of the transistor-level logic lasted
    24, 62 and 28 clocks and kept the wrong bits, while the same netlist in
-   Icarus counted exactly. That the bench's 1 ns clock edge went straight to
-   70 flip-flops, so the fastest one's output changed while the slowest one was
-   still sampling, was the first suspicion. The logic's clock now passes a
-   clkbuf_16, as its clock tree will, but the second search step still ran
-   past 96 clocks, so the cause is not found yet. The power row stays open
-   until it is.
+   Icarus counted exactly. A clock buffer (clkbuf_16, kept, as the clock tree
+   will have one) did not cure it. A run of the logic alone with a 1 ns cap
+   on the time step counted exactly, so the 20 ns cap of the channel benches
+   lets ngspice lose flip-flop transitions. The power bench needs the 1 ns cap,
+   which makes it about an hour long, and that run has not been made, so the
+   power row stays open.

@@ -81,8 +81,9 @@ The power bench runs the control logic as the kit's transistors from its Yosys n
 netlist is synthesised with a 32-clock wait after reset in place of 1024, because 1024 clocks of
 3,400 transistors would take the run past an hour; its counter, state and registers are the same
 cells, and the power is to be averaged over the search and two conversions, after the wait. The
-power row is not measured yet: at the transistor level that netlist miscounts its search steps,
-although it counts exactly in Icarus, and the cause is still open (see `doc/failures.rst`).
+power row is not measured yet: with the 20 ns time-step cap of the channel benches, ngspice loses
+transitions of the kit's flip-flops and the logic miscounts. A 1 ns cap counts exactly but makes
+the run about an hour long, and it has not been run (see `doc/failures.rst`).
 
 Rows not met yet, and every part not built yet, are listed in `signoff/pending`, which CI
 prints.
@@ -105,7 +106,9 @@ in `signoff/`):
     make test
 
 `make step CORNER=ss_hot` runs another corner. `.ci/run` installs what is missing and calls
-`make test`.
+`make test`. On 8 cores the whole run took 32 minutes (1948 s, 2026-12-22) and ended SIGNOFF
+OPEN: every row failed is on the pending list. The power bench and the five psrr runs are the
+longest. A step run at one corner takes about 6 minutes.
 
 ## Layout of the repository
 
