@@ -32,7 +32,7 @@ $(COSIM): rtl/armox_ctrl_cosim.sv $(RTL)
 
 # Synthesise the control to the kit's cells and write it as SPICE. The power
 # bench runs these cells as transistors, so its netlist waits 32 clocks after
-# reset in place of 1024, which would take the run three times as long; the
+# reset in place of 1024, which would take the run past an hour; the
 # counter, the state and every register are the same cells.
 build/gates/armox_ctrl.json: $(RTL) scripts/synth.tcl
 	mkdir -p build/gates

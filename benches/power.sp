@@ -23,10 +23,7 @@ rtrack track_i_source track_i 50
 * R_S: 41.43 kohm (0.35 V), then 35.0 kohm (+50 mV)
 vrs rs 0 pwl(0 41.43k 18.5u 41.43k 18.51u 35.0k)
 
-* control logic behind its clock buffer
-* The bench's 1 ns clock edge on 70 flip-flops directly would race the fastest
-* flip-flop's output against the slowest one's sampling, so the logic's clock
-* is buffered as its clock tree will be.
+* control logic behind a clock buffer, as its clock tree will have
 xclock_buffer clk 0 0 vdd vdd clk_logic sky130_fd_sc_hd__clkbuf_16
 xlogic clk_logic rst_n range_i track_i cmp az1 az2 ph_sens ph_gnd d7 d6 d5 d4 d3 d2 d1 d0 ramp_rst wide latch_en
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
