@@ -8,11 +8,12 @@ RTL := rtl/armox_ctrl.sv
 COSIM := build/cosim/armox_ctrl_cosim.so
 GATES := build/gates/armox_ctrl_gates.spice
 CORNER ?= tt
+JOBS ?= 6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim gates step test unit signoff clean
+.PHONY: all cosim gates step crossings test unit signoff clean
 
-all: cosim gates
+all: cosim gates layout
 
 cosim: $(COSIM)
 gates: $(GATES)
@@ -40,6 +41,32 @@ build/gates/armox_ctrl.json: $(RTL) scripts/synth.tcl
 
 $(GATES): build/gates/armox_ctrl.json scripts/gates_spice.py
 	python3 scripts/gates_spice.py $< $(HD_SPICE) $@
+
+# Draw armox_front from the kit's device generators. Magic stays at its
+# prompt after a script error, so stdin is closed and the GDS is checked.
+LAYOUT := build/layout/armox_front.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout_png
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/armox_front.tcl
+	rm -f $@
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/armox_front.tcl < /dev/null \
+		> build/layout/magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout_png: $(LAYOUT)
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/armox_front.png
+
+# Run the blocks' shortest benches at the crossings of the corners, and the
+# step with mismatch at tt and ss_hot; outside CI, recorded in doc/crossings.rst
+crossings: all
+	signoff sim crossings/armox_crossings.toml dac preamp reset loops startup ramp step \
+		-j $(JOBS) --out build/crossings | tee build/crossings.log
 
 # Run the main job: the tracked +50 mV step at one corner
 step: all

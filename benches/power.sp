@@ -2,7 +2,7 @@ armox power: the channel and its logic as the kit's transistors, tracking and co
 
 * The logic is the Yosys netlist of the control on the kit's standard cells, so
 * its switching current comes from the same rail. That netlist waits 32 clocks
-* after reset (see the Makefile), so the search runs from 3.65 to 15.45 us,
+* after reset (see the Makefile), so the search runs from 3.65 to 34.45 us,
 * then the zero-change conversion and the +50 mV one. The power is averaged
 * from the search's start to the end of the +50 mV conversion.
 
@@ -21,7 +21,7 @@ vtrack track_i_source 0 0
 rtrack track_i_source track_i 50
 
 * R_S: 41.43 kohm (0.35 V), then 35.0 kohm (+50 mV)
-vrs rs 0 pwl(0 41.43k 18.5u 41.43k 18.51u 35.0k)
+vrs rs 0 pwl(0 41.43k 40.5u 41.43k 40.51u 35.0k)
 
 * control logic behind a clock buffer, as its clock tree will have
 xclock_buffer clk 0 0 vdd vdd clk_logic sky130_fd_sc_hd__clkbuf_16
@@ -35,7 +35,7 @@ Cw_valid valid 0 5f
 Cw_range_o range_o 0 5f
 
 .save v(valid) v(az1) v(vdd) vdd#branch
-.tran 20n 45u
+.tran 20n 66u
 
 .control
 run

@@ -1,82 +1,106 @@
-* armox preamp1 design bench
+* armox preamp1 on the input network
 
-* rails, preamp1 on its own source for its current
+* rails, the front on its own source for preamp1's current
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 
-* vcm stand-ins for the bias block's divider output
-* Preamp2 and the latch get their own copy so that out2 does not reach preamp1's inp through vcm.
-vcm_src vcm_src 0 0.40
-rvcm vcm_src vcm 50k
-cvcm vcm 0 40p
-rvcm2 vcm_src vcm2 50k
-cvcm2 vcm2 0 40p
+* references through their output impedance
+vref_source vref_source 0 {vref}
+rref vref_source vref 100
+vstart_source vstart_source 0 {vstart}
+rstart vstart_source vstart 1k
 
-* bias stand-ins, current sinks from ib as the bias block's mirrors are
+* sensor at 0.247 V, 1.2 mV above the bit-6 decision
+vsens_supply vsens_supply 0 {vsens}
+rsensor vsens_supply sens 62.87k
+rload sens 0 10k
+
+* bias as armox_bias gives it, vcm through its divider and decoupling
 ib1 ib1 0 2.5u
 ib2 ib2 0 1.0u
+vcm_source vcm_source 0 {0.4*vref}
+rvcm vcm_source vcm 32k
+cvcm vcm 0 80p
 
-* VX, 24 pF of MIM units, about half of them driven as the DAC and ramp plates drive it
-vdrive drive_src 0 pwl(0 0 2.5u 0 2.501u 0.3 3.7u 0.3 3.701u 0.002)
-rdrive drive_src drive 50
-xcd1 drive vx sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcd2 drive vx sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcd3 drive vx sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcd4 drive vx sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcd5 drive vx sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcd6 drive vx sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx1 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx2 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx3 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx4 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx5 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx6 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcx7 vx 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* hold the ramp node at vstart as the reset does
+vrst rst_source 0 {vdd}
+rrst rst_source rst 50
+xreset ramp rst vstart 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcramp1 ramp 0 sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
+xcramp2 ramp 0 sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
+xcramp3 ramp 0 sky130_fd_pr__cap_mim_m3_1 w=27.1 l=27.1
+Cw_ramp ramp 0 70f
 
-* preamp1, AZ closed until 2 us
-vaz az_src 0 pwl(0 0 0.1u 0 0.101u {vdd} 2u {vdd} 2.001u 0)
-raz az_src az 50
-x1 vdd1 0 vx vcm out1 az ib1 armox_preamp
-Cw_out1 out1 0 20f
+* input network and preamp1
+xfront vdd1 0 sens vref ramp ph_sens ph_gnd az1 d7 d6 d5 d4 d3 d2 d1 d0 vcm ib1 out1 armox_front
 
-* 1 Gohm holds preamp1 at its trip point for the operating point, in place of the closed switch
-rhold1 out1 vx 1G
-
-* load: C_c2 into preamp2 with its AZ open, and the latch
-xcc2 out1 in2 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-x2 vdd2 0 in2 vcm2 out2 0 ib2 armox_preamp
-rhold2 out2 in2 100G
-Cw_out2 out2 0 20f
-x3 vdd2 0 out2 vcm2 clk_latch latch_out armox_latch
+* load out1 with C_c2, preamp2 and the latch
+xcc2 in2 out1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xpre2 vdd2 0 in2 vcm out2 az2 ib2 armox_preamp
+xlatch vdd2 0 out2 vcm clk_latch latch_out armox_latch
 vclk_latch clk_latch 0 0
+Cw_out1 out1 0 30f
+Cw_in2 in2 0 10f
+Cw_out2 out2 0 20f
 Cw_latch latch_out 0 20f
+
+* Hold VX at the trip point through 1 Gohm for the operating point and the AC runs, where AZ
+* is open. The transient raises it to 1 Tohm, because 1 nA into VX would move it by a tenth
+* of a DAC step within the recovery.
+rhold out1 xfront.vx 1G
+rhold2 out2 in2 1G
+
+* AZ to 2.0 us, preamp2's AZ 2 clocks later, sensor off at 2.15 us, plate to ground at 2.2 us
+* The dc values hold AZ open for the operating point and the AC runs.
+vaz1 az1_source 0 dc 0 pwl(0 {vdd} 2.0u {vdd} 2.001u 0)
+raz1 az1_source az1 50
+vaz2 az2_source 0 dc 0 pwl(0 {vdd} 2.1u {vdd} 2.101u 0)
+raz2 az2_source az2 50
+vsens_switch ph_sens_source 0 pwl(0 {vdd} 2.15u {vdd} 2.151u 0)
+rsens_switch ph_sens_source ph_sens 50
+vgnd_switch ph_gnd_source 0 pwl(0 0 2.2u 0 2.201u {vdd})
+rgnd_switch ph_gnd_source ph_gnd 50
+
+* search: MSB trial at 2.25 us for 64 clocks, then bit 6 from 5.45 us
+vd7 code7 0 pwl(0 0 2.25u 0 2.251u {vdd} 5.45u {vdd} 5.451u 0)
+vd6 code6 0 pwl(0 0 5.45u 0 5.451u {vdd})
+vcode_low code_low 0 0
+rd7 code7 d7 50
+rd6 code6 d6 50
+rd5 code_low d5 50
+rd4 code_low d4 50
+rd3 code_low d3 50
+rd2 code_low d2 50
+rd1 code_low d1 50
+rd0 code_low d0 50
 
 * open AZ switch of a third copy, with out and inn forced
 vdd3 vdd3 0 {vdd}
 vleak_out leak_out 0 0
 vleak_inn leak_inn 0 0.55
-x4 vdd3 0 leak_inn vcm leak_out 0 ib_leak armox_preamp
+xleak vdd3 0 leak_inn vcm leak_out 0 ib_leak armox_preamp
 ib_leak ib_leak 0 2.5u
 
 * output current probe for Rout
 iprobe 0 out1 dc 0 ac 0
 
-.save v(vdd1) v(out1) v(vx) i(vleak_inn) v(drive) v(x1.tail) v(x1.tail_mid) i(vdd1)
+.save v(vdd1) v(out1) v(xfront.vx) v(sens) v(vcm) i(vleak_inn) v(xfront.xpre_tail) v(xfront.xpre_tail_mid) i(vdd1)
 
 .control
 set noaskquit
 
 * operating point and supply current
+echo "preamp: operating point and AC"
 op
 let idd = -i(vdd1)*1e6
 echo "idd_ua = $&idd"
 let vdd_val = v(vdd1)
 set vdd_str = "$&vdd_val"
 
-* open-loop gain from inn with the real load
-alter @vdrive[acmag] = 1
+* open-loop gain from VX, driven through the sensor and C_S
+alter @vsens_supply[acmag] = 1
 ac dec 20 1k 100meg
-let gain = mag(v(out1)/v(vx))
+let gain = mag(v(out1)/v(xfront.vx))
 meas ac gain_lf find gain at=1k
 let gain_db_v = 20*log10(gain_lf)
 echo "gain_db = $&gain_db_v"
@@ -91,7 +115,7 @@ set gain_str = "$&gain_lf"
 set gain_1m_str = "$&gain_1m"
 
 * output resistance at 20 kHz, where the 1 Gohm hold no longer loops, and gm as gain over it
-alter @vdrive[acmag] = 0
+alter @vsens_supply[acmag] = 0
 alter @iprobe[acmag] = 1
 ac lin 1 20k 20k
 let rout = vm(out1)
@@ -112,6 +136,7 @@ alter @vdd1[acmag] = 0
 alter @vdd2[acmag] = 0
 
 * leakage of the open AZ switch: out at 0 and at vdd, inn at 0.10 and 0.55 V
+echo "preamp: AZ leakage and headroom"
 set leak_list = ""
 foreach vo 0 1
   foreach vi 0.10 0.55
@@ -137,21 +162,32 @@ alter vleak_inn dc = 0.55
 let vdd_low = $vdd_str - 0.02
 alter vdd1 dc = $&vdd_low
 op
-let tail_v = v(vdd1) - v(x1.tail)
-let tail_top = v(vdd1) - v(x1.tail_mid)
+let tail_v = v(vdd1) - v(xfront.xpre_tail)
+let tail_top = v(vdd1) - v(xfront.xpre_tail_mid)
 echo "tail_vds = $&tail_v"
 echo "tail_top_vds = $&tail_top"
 alter vdd1 dc = $vdd_str
 
-* saturation recovery: AZ, then VX 150 mV high for a search step, then 1 mV above the trip point
-tran 2n 6.5u
-meas tran vx_az find v(vx) at=2.4u
-meas tran out_az find v(out1) at=2.4u
-meas tran out_end find v(out1) at=6.5u
-let band = $gain_str*1.1e-4
+* recovery from the MSB trial: AZ, d7 for one search step, then d6
+alter rhold = 1e12
+alter rhold2 = 1e12
+echo "preamp: recovery"
+tran 1n 10.25u
+meas tran vx_trip find v(xfront.vx) at=2.19u
+meas tran vx_msb find v(xfront.vx) at=5.44u
+meas tran vx_end find v(xfront.vx) at=10.25u
+meas tran out_end find v(out1) at=10.25u
+let msb_overdrive_mv = (vx_msb - vx_trip)*1000
+let end_overdrive_mv = (vx_end - vx_trip)*1000
+let lsb_vx = (vx_msb - vx_end)/64
+let lsb_vx_uv = lsb_vx*1e6
+echo "msb_overdrive_mv = $&msb_overdrive_mv"
+echo "end_overdrive_mv = $&end_overdrive_mv"
+echo "lsb_vx_uv = $&lsb_vx_uv"
+let band = $gain_str*0.1*lsb_vx
 let err = abs(v(out1) - out_end)
-meas tran t_settle when err=band cross=last
-let recovery = (t_settle - 3.701e-6)*1e9
+meas tran t_settle when err=band cross=last from=5.45u
+let recovery = (t_settle - 5.4505e-6)*1e9
 echo "recovery_ns = $&recovery"
 .endc
 

@@ -25,8 +25,10 @@ module armox_ctrl #(
     output logic       udr
 );
 
-    localparam int AZ_CLOCKS     = 40;
-    localparam int STEP_CLOCKS   = 24;
+    // VX carries about 50 pF, so preamp1's AZ loop settles with a time constant
+    // near 0.5 us at ss_hot, and a search trial saturates it for about 2 us.
+    localparam int AZ_CLOCKS     = 100;
+    localparam int STEP_CLOCKS   = 64;
     // The ramp node carries C_RAMP plus C_R in series with VX, so it needs
     // about 40 clocks after the last plate step to settle to a tenth of a code.
     localparam int SETTLE_CLOCKS = 40;

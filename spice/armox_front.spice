@@ -3,123 +3,123 @@
 .subckt armox_front vdd vss vsens vref ramp ph_sens ph_gnd az1 d7 d6 d5 d4 d3 d2 d1 d0 vcm ib out1
 
 * sample the sensor on C_S
-xcs_0 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2  $ 50 DAC units, 6.97 pF
-xcs_1 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_2 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_3 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_4 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_5 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_6 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_7 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_8 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_9 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_10 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_11 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_12 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_13 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_14 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_15 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_16 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_17 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_18 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_19 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_20 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_21 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_22 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_23 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_24 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_25 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_26 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_27 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_28 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_29 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_30 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_31 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_32 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_33 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_34 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_35 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_36 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_37 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_38 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_39 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_40 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_41 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_42 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_43 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_44 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_45 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_46 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_47 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_48 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcs_49 vx plate sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+xcs_0 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66  $ 50 DAC units, 13.9 pF, sized for kT/C
+xcs_1 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_2 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_3 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_4 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_5 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_6 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_7 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_8 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_9 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_10 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_11 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_12 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_13 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_14 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_15 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_16 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_17 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_18 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_19 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_20 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_21 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_22 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_23 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_24 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_25 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_26 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_27 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_28 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_29 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_30 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_31 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_32 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_33 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_34 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_35 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_36 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_37 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_38 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_39 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_40 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_41 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_42 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_43 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_44 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_45 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_46 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_47 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_48 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcs_49 vx plate sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
 
 * couple the ramp through C_R
-xcr_0 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2  $ 65 units, 1.3 x C_S
-xcr_1 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_2 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_3 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_4 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_5 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_6 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_7 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_8 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_9 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_10 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_11 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_12 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_13 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_14 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_15 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_16 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_17 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_18 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_19 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_20 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_21 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_22 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_23 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_24 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_25 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_26 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_27 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_28 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_29 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_30 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_31 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_32 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_33 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_34 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_35 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_36 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_37 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_38 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_39 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_40 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_41 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_42 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_43 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_44 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_45 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_46 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_47 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_48 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_49 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_50 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_51 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_52 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_53 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_54 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_55 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_56 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_57 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_58 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_59 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_60 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_61 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_62 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_63 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-xcr_64 vx ramp sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+xcr_0 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66  $ 65 units, 1.3 x C_S
+xcr_1 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_2 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_3 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_4 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_5 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_6 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_7 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_8 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_9 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_10 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_11 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_12 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_13 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_14 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_15 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_16 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_17 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_18 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_19 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_20 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_21 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_22 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_23 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_24 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_25 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_26 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_27 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_28 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_29 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_30 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_31 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_32 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_33 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_34 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_35 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_36 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_37 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_38 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_39 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_40 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_41 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_42 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_43 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_44 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_45 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_46 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_47 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_48 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_49 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_50 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_51 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_52 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_53 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_54 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_55 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_56 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_57 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_58 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_59 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_60 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_61 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_62 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_63 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
+xcr_64 vx ramp sky130_fd_pr__cap_mim_m3_1 w=11.66 l=11.66
 
 * switch the plate to the sensor
 xsi_n ph_sens_b ph_sens vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -135,10 +135,5 @@ xdac vdd vss vref d7 d6 d5 d4 d3 d2 d1 d0 vx armox_dac
 
 * amplify VX, auto-zeroed inside preamp1
 xpre vdd vss vx vcm out1 az1 ib armox_preamp
-
-* estimate wire loads
-Cw_vx vx vss 100f
-Cw_plate plate vss 60f
-Cw_ramp ramp vss 80f
 
 .ends armox_front

@@ -9,7 +9,7 @@ xi2 wide_n wide vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 p
 * input diode
 * The cascode gates share the unit's gate line. The short, wide cascode has a lower |Vgs|,
 * so the unit keeps about 0.3 V across it with no second bias line.
-xin1 in1 iin vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=20 as=0.348 ad=0.348 ps=2.98 pd=2.98  $ four in series, 96 um2 a unit, Vov near 0.35 V at 61 nA
+xin1 in1 iin vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=20 as=0.348 ad=0.348 ps=2.98 pd=2.98  $ four in series, 96 um2 a unit, Vov near 0.4 V at 86 nA
 xin2 in2 iin in1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=20 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xin3 in3 iin in2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=20 as=0.348 ad=0.348 ps=2.98 pd=2.98
 xin4 ins iin in3 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=20 as=0.348 ad=0.348 ps=2.98 pd=2.98
@@ -56,6 +56,8 @@ x3off vss wide_n u3o vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=
 xrs ramp rst vstart vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ 1.1 kohm at ss_cold, a few pA off at ff_hot
 
 * C_RAMP, 10 pF
+* C_R in series with VX adds about 11 pF while the ramp runs. Keeping C_RAMP the larger
+* part holds VX's nonlinear load (preamp1's gate) off the range ratio.
 xc1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xc2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
 xc3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7

@@ -34,7 +34,8 @@ xr4 r3 vss vss sky130_fd_pr__res_high_po w=0.69 l=131.6
 * scale down 1:5
 xm1 nm out1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58  $ one unit of the pass device
 
-* scale down 27:2
+* scale down 19:2
+* M = 47.5 sets R*M*C_RN near 2.6e-4 s with the 21 pF ramp node and the drawn front.
 * Both sides are built from one unit device, so M can be retuned by a unit.
 xd1 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xd2 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -55,15 +56,7 @@ xd16 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8
 xd17 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xd18 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xd19 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xd20 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xd21 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xd22 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xd23 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xd24 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xd25 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xd26 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xd27 nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xo1 iout nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ 64 um2 units, output near 61 nA
+xo1 iout nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ 64 um2 units, output near 86 nA
 xo2 iout nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 Cw_out1 out1 vss 10f

@@ -39,11 +39,11 @@ down by mirrors, so the LSB follows only R times C.
 
 | block | file | contents |
 |---|---|---|
-| `armox_front` | `spice/armox_front.spice` | C_S (50 units of 139 fF) with its switches, the DAC, C_R (65 units), preamp1 |
-| `armox_dac` | `spice/armox_dac.spice` | 4 + 4 bit split MIM array with bridge, a driver per plate |
-| `armox_preamp` | `spice/armox_preamp.spice` | auto-zeroed lvt PMOS-input preamplifier, used twice |
+| `armox_front` | `spice/armox_front.spice`, drawn by `layout/armox_front.tcl` | C_S (50 units of 279 fF) with its switches, the DAC, C_R (65 units), preamp1 |
+| `armox_dac` | `spice/armox_dac.spice` | 4 + 4 bit split MIM array with bridge, a transmission gate to VREF and an NMOS to ground per plate |
+| `armox_preamp` | `spice/armox_preamp.spice` | auto-zeroed lvt PMOS-input preamplifier with a degenerated NMOS mirror load, used twice |
 | `armox_latch` | `spice/armox_latch.spice` | PMOS-input StrongARM latch with SR hold |
-| `armox_vi` | `spice/armox_vi.spice` | two-stage Miller op-amp whose second stage is the pass device, R = 250 kohm, M = 67 |
+| `armox_vi` | `spice/armox_vi.spice` | two-stage Miller op-amp whose second stage is the pass device, R = 250 kohm, M = 47.5 |
 | `armox_ramp` | `spice/armox_ramp.spice` | four cascoded 96 um2 PMOS units, 10 pF C_RAMP, NMOS reset |
 | `armox_bias` | `spice/armox_bias.spice` | beta multiplier on res_high_po with start-up, bias sinks, vcm divider |
 | `armox_analog` | `spice/armox_analog.spice` | the level above: C_c2, preamp2, the latch and its gated clock |
@@ -88,6 +88,24 @@ the run about an hour long, and it has not been run (see `doc/failures.rst`).
 Rows not met yet, and every part not built yet, are listed in `signoff/pending`, which CI
 prints.
 
+## Layout
+
+The input network and preamp1 (`armox_front`) are drawn by one Magic Tcl script,
+`layout/armox_front.tcl`, from the kit's device generators. The MIM units of C_S, C_R and the
+DAC form one 12 x 21 array with a ring of dummies tied to vss. C_S, C_R and the DAC's bits 7 to 4
+are interleaved so that each group is point-symmetric about the array's centre, and the LSB side
+with its bridge units takes one column. VX runs on metal4 straps over the units' top plates into a
+metal5 bus, and every plate line leaves the array at the bottom in metal2. Preamp1 sits above the
+array, with its input pair in common centroid (ABBAABBA between dummies) and its mirror
+interdigitated. The cell is 212 x 454 um.
+
+![armox_front as drawn](doc/armox_front.png)
+
+`make layout` writes `build/layout/armox_front.gds`, and `make layout_png` draws the picture
+above from it with `scripts/layout_png.py`. `signoff/armox_front.toml` checks the cell (KLayout
+and Magic DRC, netgen LVS, capacitance extraction) and runs the step bench on it, and every bench
+of `signoff/armox.toml` simulates the extracted cell in place of its schematic.
+
 ## Using it
 
 You need the tools of this machine: ngspice 45 with d_cosim, Verilator, Yosys with read_slang,
@@ -105,7 +123,9 @@ in `signoff/`):
 
     make test
 
-`make step CORNER=ss_hot` runs another corner. `.ci/run` installs what is missing and calls
+`make step CORNER=ss_hot` runs another corner. `make crossings` runs the blocks' shortest benches
+at the crossings of the corners and the step with mismatch, outside CI (see
+`doc/crossings.rst`). `.ci/run` installs what is missing and calls
 `make test`. On 8 cores the whole run took 32 minutes (1948 s, 2026-12-22) and ended SIGNOFF
 OPEN: every row failed is on the pending list. The power bench and the five psrr runs are the
 longest. A step run at one corner takes about 6 minutes.
@@ -115,9 +135,11 @@ longest. A step run at one corner takes about 6 minutes.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, with the reason for each size beside its device |
+| `layout/` | the Magic Tcl script that draws `armox_front` |
 | `rtl/` | the control logic and its d_cosim wrapper |
 | `benches/` | ngspice decks, one a bench; `channel.inc` and `cosim.inc` hold the channel and its logic for the benches that run both |
-| `signoff/` | `armox.limits.toml` (the specification's corners and rows, locked), `armox.toml` (cells, benches and the channel's own rows), `pending` |
-| `scripts/` | synthesis of the logic and its conversion to the kit's cells for the power bench |
-| `tests/` | unit tests of the scripts; `tests/cases/` holds their inputs |
-| `doc/` | `design_review.rst` (the review findings and the runs that answer them), `failures.rst` (design failures with cause and fix) |
+| `signoff/` | `armox.limits.toml` and `armox_front.limits.toml` (the specification's corners and rows, locked), `armox.toml` (cells, benches and the channel's own rows), `armox_front.toml` (the drawn core), `pending` |
+| `crossings/` | the configuration of the crossing corners, run by `make crossings` |
+| `scripts/` | synthesis of the logic and its conversion to the kit's cells for the power bench, the layout's picture |
+| `tests/` | unit tests of the scripts; `tests/cases/` holds their inputs, `tests/faults/` the planted faults that signoff applies to a copy |
+| `doc/` | `design_review.rst` (the review findings and the runs that answer them), `failures.rst` (design failures with cause and fix), `crossings.rst` (the crossing and mismatch runs), `armox_front.png` (made by `make layout_png`) |
