@@ -18,6 +18,9 @@ rload sens 0 10k
 * bias as armox_bias gives it, vcm through its divider and decoupling
 ib1 ib1 0 2.5u
 ib2 ib2 0 1.0u
+xcb1a ib1 vdd1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcb1b ib1 vdd1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcb2 ib2 vdd2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 vcm_source vcm_source 0 {0.4*vref}
 rvcm vcm_source vcm 32k
 cvcm vcm 0 80p

@@ -21,6 +21,14 @@ xo1 ib1 nb vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=4 as=2.668 ad=2.668 ps=18.98 
 xo2 ib2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ 1.0 uA for preamp2
 xo3 ib3 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58  $ 1.0 uA for the V-to-I op-amp
 
+* decouple the bias lines to the rail
+* The consumers' PMOS diodes hang these lines from vdd, and their routing loads them
+* to vss, so without these the PMOS tails' gates lag the rail at 1 MHz.
+xcb1a ib1 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 3.6 pF on preamp1's line
+xcb1b ib1 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcb2 ib2 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcb3 ib3 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * divide vref by 2/5 for vcm
 xd1 vref d1 vss sky130_fd_pr__res_high_po w=0.69 l=55.6  $ 26.7 kohm units, 32 kohm Thevenin
 xd2 d1 d2 vss sky130_fd_pr__res_high_po w=0.69 l=55.6
