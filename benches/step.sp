@@ -15,10 +15,12 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 * codes.
 *   t_step 90.0 us: the first conversion's switch opened at 89.15 us, and the
 *     step conversion's AZ starts at 91.25 us + 50 ns x N1.
-*   t_wide 100.0 us: the step conversion's switch opened at 96.4 us + 50 ns x N1,
-*     and the overrange conversion's AZ starts at 98.5 us + 50 ns x (N1 + N2).
-*   t_back 128.4 us: the overrange conversion's switch opened at 103.65 us + 50 ns
-*     x (N1 + N2), and the last conversion's AZ starts 58.4 us after that
+*   t_wide 100.0 us, the range pin to wide: the step conversion's switch opened
+*     at 96.4 us + 50 ns x N1, and the overrange conversion's AZ starts at
+*     98.5 us + 50 ns x (N1 + N2).
+*   t_back 128.4 us, the range pin back to fine and the sensor back in
+*     range: the overrange conversion's switch opened at 103.65 us + 50 ns x
+*     (N1 + N2), and the last conversion's AZ starts 58.4 us after that
 *     conversion's own, since its ramp runs all 1024 clocks.
 .param t_step=90.0u t_wide=100.0u t_back=128.4u
 .csparam t_step={t_step}
@@ -33,13 +35,22 @@ rrange range_i_source range_i 50
 vtrack track_i_source 0 0
 rtrack track_i_source track_i 50
 
-* R_S: 41.43 kohm (0.35 V), 35.0 kohm (+50 mV), 100 ohm (1.78 V), 41.43 kohm
+* R_S: 41.43 kohm (0.35 V), 35.0 kohm (+50 mV), then 41.43 kohm again
+vrs rs_plan 0 pwl(0 41.43k {t_step} 41.43k {t_step+10n} 35.0k {t_back} 35.0k {t_back+10n} 41.43k)
+
+* take the sensor out of its range for the wide conversion
 * The wide range spans about 1.4 V at the sensor at ff_cold, so the node must
 * pass about 1.75 V to overrange it from a 0.35 V baseline, far outside the
-* sensor's 0.14 to 0.90 V. R_S drops to 100 ohm for the overrange conversion
-* alone.
-vrs rs 0 pwl(0 41.43k {t_step} 41.43k {t_step+10n} 35.0k {t_wide} 35.0k {t_wide+10n} 100
-+ {t_back} 100 {t_back+10n} 41.43k)
+* sensor's 0.14 to 0.90 V. R_S drops to 100 ohm (1.78 V) when the logic's
+* wide output rises in the second clock of that conversion's AZ, and returns
+* at t_back, while the overrange conversion's own ramp runs. A node above a
+* 1.62 V rail injects through the open sensor switch, so it must not rise
+* while the +50 mV conversion runs. The rise is smoothed over about 100 ns.
+ewide_copy wide_copy 0 wide 0 1
+rwide_smooth wide_copy wide_smooth 10k
+cwide_smooth wide_smooth 0 10p
+vout_of_range out_of_range 0 pwl(0 1 {t_back} 1 {t_back+10n} 0)
+brs rs 0 v = v(rs_plan) + (100 - v(rs_plan)) * v(wide_smooth) / {vdd} * v(out_of_range)
 
 .save v(valid) v(code) v(baseline) v(ovr) v(udr) v(range_o) v(ph_sens)
 .tran 20n 192u

@@ -80,7 +80,7 @@ Budgets
        noise budget.
      - medium
      - Counted in the noise bench as its own sampled term.
-     - ``noise`` at ss_hot: 14 uV of the 94 uV total referred to the
+     - ``noise`` at ss_hot: 13 uV of the 84 uV total referred to the
        sensor.
 
 Ordinary operation
@@ -247,10 +247,10 @@ Cases from the second review
        the AZ term as the charge that AZ leaves on VX (Design failures,
        Noise). The doubled VX slows preamp1's AZ loop to about 0.5 us, so
        AZ lasts 100 clocks.
-     - Row noise, ``noise`` at ss_hot: 94 uV (AZ 61, preamp2's held input
-       26, sensor sampling 14, crossing 65 uV, referred to the sensor). Its
-       ``post.log`` lists the five largest sources at each instant. The
-       stretch row (60 uV) is missed.
+     - Row noise, ``noise`` at ss_hot: 84 uV (AZ 55, preamp2's held input
+       24, sensor sampling 13, crossing 57 uV, referred to the sensor), with
+       the bias lines decoupled to the rail (B5). It lists the five largest
+       sources at each instant. The stretch row (60 uV) is missed.
    * - R4
      - The DAC's switch to VREF was a PMOS alone, while the specification
        asks for transmission gates.
@@ -331,8 +331,8 @@ Cases from the second review
        listing shows their share. VCM's decoupling is kept at 42 pF, since
        the row is met with it.
      - ``noise`` at ss_hot: the VCM divider's lower resistors give 15 uV
-       each at both instants, one degeneration resistor 16 uV at the
-       crossing (schematic listing), within the 94 uV total.
+       each at both instants, one degeneration resistor 15 and 16 uV
+       (schematic listing), within the 84 uV total.
    * - R12
      - Step runs on the extracted core and faults aimed at the step bench
        push CI past its aim.
