@@ -180,9 +180,13 @@ configuration, and the locked corners run the same deck in CI.
 Mismatch
 --------
 
-The step ran with ten fixed-seed mismatch samples at tt and at ss_hot in
-the same run as the crossings (row step_mismatch of the crossing
-configuration), on the circuit of that day.
+The step ran with ten fixed-seed mismatch samples at tt and at ss_hot (row
+step_mismatch of the crossing configuration). The tt samples come from the
+same run as the crossings, before the bias lines were decoupled and the
+step bench's overrange stimulus was mended. The ss_hot samples were run
+again on the present circuit and deck (``signoff sim
+crossings/armox_crossings.toml step --corner ss_hot``), because the old
+stimulus had read the step about 9 codes low there.
 
 .. list-table::
    :header-rows: 1
@@ -198,9 +202,9 @@ configuration), on the circuit of that day.
      - 19 to 20
      - 90 in every sample
    * - ss_hot
-     - 245 to 257 (sigma 3.9)
-     - 26 to 27
-     - 24 to 25
+     - 250 to 264 (sigma 4.0)
+     - 26 to 28
+     - 24 to 26
      - 90 in every sample
 
 Every sample holds the step's row (130 to 270) and the residue's (0 to 40).

@@ -74,7 +74,8 @@ Budgets
      - ``preamp``: rail rejection 48.3 (ff_hot) to 57.0 dB (ff_cold) at
        1 MHz on the extracted core, against 64 to 74 dB on the schematic,
        so the 60 dB of the plan is not met. Row psrr, the binding one:
-       PSRR_FIGURES
+       the +50 mV code moves by 2 codes at ff_hot, 1 at ss_hot and
+       ff_cold, 0 at tt and ss_cold (CI run).
    * - B (noted)
      - kT/C_S sampled when the sensor switch opens was missing from the
        noise budget.
@@ -168,7 +169,8 @@ Limits, errors and mode changes
        in triode, and the rail moves its current.
      - high
      - VCM 0.41 V, at least 0.3 V across the tail.
-     - ``psrr``: TAIL_FIGURES
+     - ``psrr``: at least 0.535 V across preamp1's tail at ss_cold with
+       the sine on the rail (tail_vds_min_v), 0.72 V at ss_hot (CI run).
    * - L5
      - A track or range request mid-conversion leaves a result beside a
        baseline or range it was not taken against.
@@ -184,21 +186,23 @@ Limits, errors and mode changes
      - Units of 96 um2 in strong inversion (overdrive 0.33 to 0.38 V),
        separate instances.
      - ``ramp`` with 10 mismatch samples, loaded by the whole channel:
-       ratio RATIO_FIGURES
+       ratio 3.994 to 4.045 over the five corners (CI run).
    * - L7
      - A minimum AZ switch leaks hundreds of pA on the floating VX at
        ff_hot.
      - high
      - A long nfet (0.42/1) for each AZ switch.
      - ``preamp``: az_leak_pa 2.84 at ff_hot. ``step`` at ff_hot:
-       FFHOT_FIGURES
+       zero-change code 18, step 154 codes (CI run).
    * - L (noted)
      - Slow transistors with low passives on 1.62 V leave about 0.44 V
        across the ramp's source at the top of a wide ramp.
      - medium
      - The range units stay flat to 0.1% down to 0.42 V across them.
      - ``ramp`` at the crossings of slow transistors with low passives
-       (``make crossings``, see the crossings record): LOWRC_FIGURES
+       (``make crossings``, see the crossings record): the full wide ramp
+       tops out at 1.13 V on the 1.62 V rail, 0.49 V below it, and the
+       ratio reads 4.015.
 
 Cases from the second review
 ----------------------------
@@ -223,7 +227,7 @@ Cases from the second review
        when built, must carry the ramp node's settling in its baseline
        sweep.
      - Row residue_top of ``signoff/armox.toml``, bench ``baseline`` at
-       ss_cold with a 0.95 V baseline: zero-change code BASELINE_FIGURE, no
+       ss_cold with a 0.95 V baseline: zero-change code 29 (CI run), no
        underrange.
    * - R2
      - The noise of the VCM divider is sampled at the AZ and again at the
@@ -297,7 +301,8 @@ Cases from the second review
        2.6e-4 s with the 21 pF ramp node). Cutting C_RAMP to 4.5 pF instead
        put the range ratio out of its row (Design failures).
      - Rows step_typ and wide_typ at tt: 198 and 201 codes. Row step:
-       248 at ss_hot. Row wide: 262 at ss_hot, 151 at ff_cold.
+       257 at ss_hot, 148 at ff_cold. Row wide: 262 at ss_hot, 151 at
+       ff_cold (CI run).
    * - R9
      - At ss_hot with a 0.247 V baseline, just above a bit-6 decision, the
        MSB trial puts VX about 73 mV above the trip point. With its output
@@ -339,4 +344,6 @@ Cases from the second review
      - medium
      - The layout fault is caught by LVS and the circuit fault by the dac
        bench, and no fault reruns the step bench.
-     - CI_FIGURE
+     - The CI run of 2026-12-22 took 62 minutes on 8 cores, with three
+       other ngspice runs on the machine. The power bench, with the logic as
+       transistors (R7), is its longest single run.

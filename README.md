@@ -51,31 +51,45 @@ down by mirrors, so the LSB follows only R times C.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by the named bench
-in the CI run of `make test` in a clean clone on 2026-12-22, which runs `signoff run
-signoff/armox.toml`. The logic is co-simulated in d_cosim where a bench runs the channel. The
-limits are the specification's, except that of the 0.95 V baseline, a row of the channel's own
-configuration.
+Every figure below was made by the named bench in the CI run of `make test` in a clean clone on
+2026-12-22, which runs `signoff run` on `signoff/armox.toml` and `signoff/armox_front.toml`.
+Each bench simulates `armox_front` (the input network and preamp1) as extracted from its
+layout, capacitance only, and the other blocks as their schematics. The logic is co-simulated in
+d_cosim where a bench runs the channel. `signoff` labels its figures "on the schematic" even so;
+the netlist each run simulates begins with "armox_front, extracted by Magic". The limits are the
+specification's, except those marked as the channel's own rows.
 
 | row (bench.figure) | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| +50 mV fine step, codes (step.step_codes) | 190..210 at tt, 130..270 | 197 | 259 | 251 | 151 | 145 |
-| zero-change fine code after tracking 0.35 V (step.zero_codes) | 0..40 | 12 | 13 | 13 | 9 | 11 |
-| zero-change code after tracking 0.95 V (baseline.zero_codes) | 0..40 at ss_cold | | | 20 | | |
-| +200 mV wide step, codes (wide.step_codes) | 190..210 at tt, 130..270 | 199 | 261 | 253 | 154 | 147 |
-| wide-to-fine slope, 10 mismatch samples (ramp.ratio) | 3.94..4.06 | 3.983..4.032 | 3.983..4.028 | 3.980..4.037 | 3.986..4.028 | 3.985..4.036 |
-| code move under a 1 MHz, 20 mV rail sine (psrr.shift_codes) | at most 3 | 1 | 1 | 1 | 0 | 0 |
-| noise at the sensor, rms, .noise estimate (noise.noise_uv) | at most 120 at ss_hot | | 166 (open) | | | |
+| +50 mV fine step, codes (step.step_codes) | 190..210 at tt, 130..270 | 198 | 257 | 252 | 154 | 148 |
+| the same step in `armox_front.toml` (step_extracted), open: signoff asks for layouts of the undrawn blocks | 130..270 | 198 | 258 | 252 | 154 | 148 |
+| zero-change fine code after tracking 0.35 V (step.zero_codes) | 0..40 | 21 | 27 | 25 | 18 | 17 |
+| zero-change fine code after a wide overrange, own row (step.zero_after_overrange_codes) | 0..40 | 20 | 25 | 22 | 17 | 16 |
+| zero-change code after tracking 0.95 V, own row (baseline.zero_codes) | 0..40 at ss_cold | | | 29 | | |
+| +200 mV wide step, codes (wide.step_codes) | 190..210 at tt, 130..270 | 201 | 262 | 255 | 157 | 151 |
+| wide-to-fine slope, 10 mismatch samples (ramp.ratio) | 3.94..4.06 | 3.998..4.034 | 3.994..4.028 | 3.995..4.037 | 4.006..4.037 | 4.007..4.045 |
+| code move under a 1 MHz, 20 mV rail sine (psrr.shift_codes) | at most 3 | 0 | 1 | 0 | 2 | 1 |
+| noise at the sensor, rms, .noise estimate, uV (noise.noise_uv) | at most 120 at ss_hot | | 84 | | | |
 | power with the logic as transistors, uW (power.power_uw) | at most 220 at tt | not measured (open) | | | | |
 | V-to-I phase margin, degrees (loops.vi_pm_deg) | at least 60 | 75.8 | 76.9 | 82.3 | 68.7 | 73.6 |
-| AZ phase margins, preamp1 and preamp2 (loops.az_pm_deg) | at least 60 | 92.9, 83.9 | 91.5, 93.1 | 92.2, 88.0 | 95.2, 81.2 | 93.9, 78.0 |
-| bias settling after a 1 us / 1 ms rail ramp, us (startup.settle_us) | at most 20 | 0.78 / 0 | 1.17 / 0 | 1.27 / 0 | 0.48 / 0 | 0.47 / 0 |
+| AZ phase margins, preamp1 and preamp2 (loops.az_pm_deg) | at least 60 | 95.2, 109.4 | 94.7, 116.2 | 94.4, 108.7 | 112.8, 117.0 | 96.0, 107.9 |
+| bias settling after a 1 us / 1 ms rail ramp, us (startup.settle_us) | at most 20 | 0.78 / 0 | 1.17 / 0 | 1.25 / 0 | 0.48 / 0 | 0.46 / 0 |
 | bias current at the end of start-up, uA (startup.bias_ua) | at least 0.1 | 0.94 | 0.92 | 0.73 | 1.24 | 1.00 |
+| C_D,eff over C_S, own row (dac.cd_ratio) | 0.9504..0.9696 | 0.9628 | 0.9625 | 0.9626 | 0.9632 | 0.9632 |
+| DAC step at the sensor, mV, own row (dac.dac_step_mv) | 3.80..3.88 | 3.851 | 3.850 | 3.850 | 3.853 | 3.853 |
+| DAC DNL at the major carries, LSB, own row (dac.dac_dnl_lsb) | -0.5..0.5 | -0.108 | -0.107 | -0.109 | -0.107 | -0.110 |
+| plate switches, kohm, own row (dac.ron_drv_kohm) | at most 5 at ss_cold | 2.06 | 2.50 | 2.61 | 1.35 | 1.28 |
+| sensor switch, kohm, own row (dac.ron_tg_kohm) | at most 5 at ss_cold | 0.66 | 1.26 | 3.22 | 0.33 | 0.29 |
+| preamp1's recovery from a search trial, ns, own row (preamp.recovery_ns) | at most 2400 | 1976 | 2231 | 1850 | 1965 | 1749 |
+| ramp reset with vstart's source, kohm, own row (reset.reset_kohm) | at most 6 at ss_cold | | | 2.42 | | |
 
-The step bench also prints figures that no row judges: the baseline code is 91 for 0.35 V at every corner (91.1 ideal), and the
-zero-change code after a wide conversion of 0.55 V (550 codes at tt) is within 2 codes of the one
-before it at every corner (13 at tt, 15 at ss_hot). psrr prints the least voltage across
-preamp1's tail under the sine, 0.55 V at ss_cold.
+The benches also print figures that no row judges. The baseline code is 90 for 0.35 V at every
+corner (90.4 ideal with the 3.851 mV step). Preamp1 has 36 to 40 dB of gain and 55 to 63 dB of
+rail rejection at 1 MHz (preamp.psrr_1m_db, 55 at ff_hot), and psrr prints the least voltage
+across preamp1's tail under the sine, 0.535 V at ss_cold. The noise bench lists its five largest
+sources at the AZ instant and at the crossing. At ss_hot the noise is 55 uV from the charge
+that AZ leaves on VX, 24 uV from preamp2's held input, 13 uV from the sensor's sampling and 57 uV
+at the crossing, referred to the sensor.
 
 The power bench runs the control logic as the kit's transistors from its Yosys netlist. That
 netlist is synthesised with a 32-clock wait after reset in place of 1024, because 1024 clocks of
@@ -85,8 +99,9 @@ power row is not measured yet: with the 20 ns time-step cap of the channel bench
 transitions of the kit's flip-flops and the logic miscounts. A 1 ns cap counts exactly but makes
 the run about an hour long, and it has not been run (see `doc/failures.rst`).
 
-Rows not met yet, and every part not built yet, are listed in `signoff/pending`, which CI
-prints.
+The blocks' shortest benches were also run at the crossings of the corners, and the step with
+ten mismatch samples at tt and ss_hot, outside CI; `doc/crossings.rst` records them. Rows not
+met yet, and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
@@ -126,9 +141,12 @@ in `signoff/`):
 `make step CORNER=ss_hot` runs another corner. `make crossings` runs the blocks' shortest benches
 at the crossings of the corners and the step with mismatch, outside CI (see
 `doc/crossings.rst`). `.ci/run` installs what is missing and calls
-`make test`. On 8 cores the whole run took 32 minutes (1948 s, 2026-12-22) and ended SIGNOFF
-OPEN: every row failed is on the pending list. The power bench and the five psrr runs are the
-longest. A step run at one corner takes about 6 minutes.
+`make test`. On 8 cores the whole run took 62 minutes (2026-12-22, with three other ngspice runs
+on the machine) and ended SIGNOFF OPEN for `signoff/armox.toml`. `signoff/armox_front.toml`
+ended SIGNOFF FAIL on its row step_extracted, which that run showed met in figure and which is now
+listed in `signoff/pending` (signoff holds the row to layouts of the blocks that are not drawn).
+The power bench and the psrr runs are the longest. A step run at one corner takes about 7
+minutes.
 
 ## Layout of the repository
 
