@@ -105,8 +105,10 @@ Ordinary operation
      - ``step`` at tt: baseline code 90 for 0.35 V (90.4 ideal with the
        extracted 3.851 mV step) and a step of 198 codes. ``preamp``
        recovers at a 0.247 V baseline, just above a bit-6 decision, within
-       the row (B1). The model that carries preamp1's pole is not built
-       yet.
+       the row (B1). Row residue_model: the model, which carries
+       preamp1's pole and its measured recovery, reads 0 to 30 codes over
+       96 baselines at the five corners (model bench, signoff sim runs of
+       2026-12-23).
    * - O2
      - A separate pass device after a two-stage op-amp is a third gain
        stage, and the V-to-I loop oscillates.
@@ -178,8 +180,10 @@ Limits, errors and mode changes
      - One output register loads code, baseline, range and flags at
        ``valid``.
      - ``step`` checks that the range in the result register follows each
-       conversion. The logic's own bench, which asserts both requests
-       mid-conversion and on the clock of ``valid``, is not built yet.
+       conversion. Row logic_bench: the logic's bench around the model
+       asserts both requests mid-conversion and on the clock of ``valid``
+       and reads 0 failures, and 4 with the planted fault
+       ``result_range_live`` (range_o loaded from the synchronised pin).
    * - L6
      - Range units in weak inversion spread past the ratio's 1.5%.
      - high
@@ -223,12 +227,13 @@ Cases from the second review
        baselines read as underrange.
      - high
      - 40 clocks of DAC settling before the ramp (``SETTLE_CLOCKS``) and a
-       reset sized for the whole ramp node (tau about 38 ns). The model,
-       when built, must carry the ramp node's settling in its baseline
-       sweep.
+       reset sized for the whole ramp node (tau about 38 ns). The model
+       carries the ramp node's settling, measured after the MSB step in
+       its fixture (51 ns at tt), in its baseline sweep.
      - Row residue_top of ``signoff/armox.toml``, bench ``baseline`` at
        ss_cold with a 0.95 V baseline: zero-change code 29 (CI run), no
-       underrange.
+       underrange. The model reads 14 there, one DAC bit off (Design
+       failures).
    * - R2
      - The noise of the VCM divider is sampled at the AZ and again at the
        crossing, over 10 us apart, which breaks 120 uV by itself with 10 pF
@@ -292,7 +297,11 @@ Cases from the second review
      - high
      - The analog rail with the logic in d_cosim, plus the routed logic's
        power from OpenSTA.
-     - Not built yet (stage 3). The row stands in ``signoff/pending``.
+     - Row power, ``benches/power.py`` at tt: 69.4 uW from the rail with
+       the logic in d_cosim, plus 82.4 uW of the routed logic from OpenSTA
+       over the same sequence replayed in Icarus, 151.8 uW in all. The
+       replay reproduces the transistor run's codes (21, 219, baseline
+       90).
    * - R8
      - Doubling C_R with C_RAMP and M kept slows the ramp by 1.35, and the
        +50 mV step would read 266 codes at tt.
@@ -315,6 +324,9 @@ Cases from the second review
        (2400 ns) at every corner.
      - ``preamp`` on the extracted ``armox_front`` (MSB trial, then bit 6,
        to a tenth of a DAC step): 1749 ns at ff_cold to 2231 ns at ss_hot.
+       The model's preamp1 clips at the level that gives the same recovery
+       at each corner, and its sweep (row residue_model) reads 0 to 30
+       codes over 96 baselines.
    * - R10
      - At ss_cold a reset of 15 kohm drives C_RAMP + C_R (31 pF) during AZ
        with a tau of 470 ns, and the zero-change code after a wide

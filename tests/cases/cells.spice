@@ -1,5 +1,0 @@
-* two cells with the pin order of the kit's standard-cell SPICE file, bodies left out
-.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
-.ends
-.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
-.ends

@@ -1,0 +1,2 @@
+* part
+.model logic d_cosim simulation="$ROOT/build/cosim/logic.so"

@@ -47,61 +47,63 @@ down by mirrors, so the LSB follows only R times C.
 | `armox_ramp` | `spice/armox_ramp.spice` | four cascoded 96 um2 PMOS units, 10 pF C_RAMP, NMOS reset |
 | `armox_bias` | `spice/armox_bias.spice` | beta multiplier on res_high_po with start-up, bias sinks, vcm divider |
 | `armox_analog` | `spice/armox_analog.spice` | the level above: C_c2, preamp2, the latch and its gated clock |
-| `armox_ctrl` | `rtl/armox_ctrl.sv` | conversion control, co-simulated through d_cosim and Verilator |
+| `armox_ctrl` | `rtl/armox_ctrl.sv` | conversion control, co-simulated through d_cosim and Verilator, routed by `flow/run.sh` |
+| model | `model/armox_model.sv` | real-number model of `armox_analog`, its parameters from block runs at each corner |
 
 ## Results
 
-Every figure below was made by the named bench in the CI run of `make test` in a clean clone on
-2026-12-22, which runs `signoff run` on `signoff/armox.toml` and `signoff/armox_front.toml`.
-Each bench simulates `armox_front` (the input network and preamp1) as extracted from its
-layout, capacitance only, and the other blocks as their schematics. The logic is co-simulated in
-d_cosim where a bench runs the channel. `signoff` labels its figures "on the schematic" even so;
-the netlist each run simulates begins with "armox_front, extracted by Magic". The limits are the
-specification's, except those marked as the channel's own rows.
+`doc/datasheet.rst` is the channel's datasheet: pins, operating conditions, every row with its
+figure, view and run, and the main curves. Its table is repeated here. Unless a row says
+otherwise, the figures were made by the named bench in the CI run of `make test` in a clean
+clone on 2026-12-22, which runs `signoff run` on `signoff/armox.toml` and `signoff/armox_front.toml`.
+*Extracted* means that `armox_front` (the input network and preamp1) was simulated as extracted
+from its layout, capacitance only, with the other blocks as their schematics and the logic in
+d_cosim where the bench runs the channel; `signoff` labels such figures "on the schematic", and
+the netlist each run simulates begins with "armox_front, extracted by Magic". *Model* means the
+real-number model with its parameters from block runs on that netlist at the same corner, and
+*routed* the logic's routed netlist. The limits are the specification's, except the channel's own
+rows.
 
-| row (bench.figure) | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| +50 mV fine step, codes (step.step_codes) | 190..210 at tt, 130..270 | 198 | 257 | 252 | 154 | 148 |
-| the same step in `armox_front.toml` (step_extracted), open: signoff asks for layouts of the undrawn blocks | 130..270 | 198 | 258 | 252 | 154 | 148 |
-| zero-change fine code after tracking 0.35 V (step.zero_codes) | 0..40 | 21 | 27 | 25 | 18 | 17 |
-| zero-change fine code after a wide overrange, own row (step.zero_after_overrange_codes) | 0..40 | 20 | 25 | 22 | 17 | 16 |
-| zero-change code after tracking 0.95 V, own row (baseline.zero_codes) | 0..40 at ss_cold | | | 29 | | |
-| +200 mV wide step, codes (wide.step_codes) | 190..210 at tt, 130..270 | 201 | 262 | 255 | 157 | 151 |
-| wide-to-fine slope, 10 mismatch samples (ramp.ratio) | 3.94..4.06 | 3.998..4.034 | 3.994..4.028 | 3.995..4.037 | 4.006..4.037 | 4.007..4.045 |
-| code move under a 1 MHz, 20 mV rail sine (psrr.shift_codes) | at most 3 | 0 | 1 | 0 | 2 | 1 |
-| noise at the sensor, rms, .noise estimate, uV (noise.noise_uv) | at most 120 at ss_hot | | 84 | | | |
-| power with the logic as transistors, uW (power.power_uw) | at most 220 at tt | not measured (open) | | | | |
-| V-to-I phase margin, degrees (loops.vi_pm_deg) | at least 60 | 75.8 | 76.9 | 82.3 | 68.7 | 73.6 |
-| AZ phase margins, preamp1 and preamp2 (loops.az_pm_deg) | at least 60 | 95.2, 109.4 | 94.7, 116.2 | 94.4, 108.7 | 112.8, 117.0 | 96.0, 107.9 |
-| bias settling after a 1 us / 1 ms rail ramp, us (startup.settle_us) | at most 20 | 0.78 / 0 | 1.17 / 0 | 1.25 / 0 | 0.48 / 0 | 0.46 / 0 |
-| bias current at the end of start-up, uA (startup.bias_ua) | at least 0.1 | 0.94 | 0.92 | 0.73 | 1.24 | 1.00 |
-| C_D,eff over C_S, own row (dac.cd_ratio) | 0.9504..0.9696 | 0.9628 | 0.9625 | 0.9626 | 0.9632 | 0.9632 |
-| DAC step at the sensor, mV, own row (dac.dac_step_mv) | 3.80..3.88 | 3.851 | 3.850 | 3.850 | 3.853 | 3.853 |
-| DAC DNL at the major carries, LSB, own row (dac.dac_dnl_lsb) | -0.5..0.5 | -0.108 | -0.107 | -0.109 | -0.107 | -0.110 |
-| plate switches, kohm, own row (dac.ron_drv_kohm) | at most 5 at ss_cold | 2.06 | 2.50 | 2.61 | 1.35 | 1.28 |
-| sensor switch, kohm, own row (dac.ron_tg_kohm) | at most 5 at ss_cold | 0.66 | 1.26 | 3.22 | 0.33 | 0.29 |
-| preamp1's recovery from a search trial, ns, own row (preamp.recovery_ns) | at most 2400 | 1976 | 2231 | 1850 | 1965 | 1749 |
-| ramp reset with vstart's source, kohm, own row (reset.reset_kohm) | at most 6 at ss_cold | | | 2.42 | | |
+| row (bench.figure) | limit | view | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| +50 mV fine step, codes (step.step_codes) | 190..210 at tt, 130..270 | extracted | 198 | 257 | 252 | 154 | 148 |
+| the same step in `armox_front.toml` (step_extracted), open: signoff asks for layouts of the undrawn blocks | 130..270 | extracted | 198 | 258 | 252 | 154 | 148 |
+| zero-change fine code after tracking 0.35 V (step.zero_codes) | 0..40 | extracted | 21 | 27 | 25 | 18 | 17 |
+| zero-change fine code after a wide overrange, own row (step.zero_after_overrange_codes) | 0..40 | extracted | 20 | 25 | 22 | 17 | 16 |
+| zero-change code after tracking 0.95 V, own row (baseline.zero_codes) | 0..40 at ss_cold | extracted |  |  | 29 |  |  |
+| zero-change code over 96 baselines from 0.13 to 0.95 V (model.residue_codes) | 0..40 | model | 4..24 | 5..29 | 7..29 | 5..19 | 5..19 |
+| +200 mV wide step, codes (wide.step_codes) | 190..210 at tt, 130..270 | extracted | 201 | 262 | 255 | 157 | 151 |
+| the wide step in the model, no row (model.model_wide_step_codes) |  | model | 202 | 262 | 255 | 158 | 151 |
+| model minus transistors on the +50 mV step (model.agree_codes) | -4..4 | model | -1 | -2 | -1 | 1 | -1 |
+| fine-range INL, LSB, stretch (model.inl_lsb) | -1..1 | model | -0.17..0.84 | -0.26..1.30 | -0.17..0.70 | -0.11..0.41 | -0.12..0.45 |
+| wide-to-fine slope, 10 mismatch samples (ramp.ratio) | 3.94..4.06 | extracted | 3.998..4.034 | 3.994..4.028 | 3.995..4.037 | 4.006..4.037 | 4.007..4.045 |
+| code move under a 1 MHz, 20 mV rail sine (psrr.shift_codes) | at most 3 | extracted | 0 | 1 | 0 | 2 | 1 |
+| noise at the sensor, rms, .noise estimate, uV (noise.noise_uv) | at most 120 at ss_hot (60 stretch) | extracted |  | 84 |  |  |  |
+| power from the rail, logic included, uW (power.power_uw) | at most 220 at tt | extracted and routed | 151.8 (analog 69.4, logic 82.4) |  |  |  |  |
+| V-to-I phase margin, degrees (loops.vi_pm_deg) | at least 60 | schematic | 75.8 | 76.9 | 82.3 | 68.7 | 73.6 |
+| AZ phase margins, preamp1 and preamp2 (loops.az_pm_deg) | at least 60 | extracted | 95.2, 109.4 | 94.7, 116.2 | 94.4, 108.7 | 112.8, 117.0 | 96.0, 107.9 |
+| bias settling after a 1 us / 1 ms rail ramp, us (startup.settle_us) | at most 20 | schematic | 0.78 / 0 | 1.17 / 0 | 1.25 / 0 | 0.48 / 0 | 0.46 / 0 |
+| bias current at the end of start-up, uA (startup.bias_ua) | at least 0.1 | schematic | 0.94 | 0.92 | 0.73 | 1.24 | 1.00 |
+| C_D,eff over C_S, own row (dac.cd_ratio) | 0.9504..0.9696 | extracted | 0.9628 | 0.9625 | 0.9626 | 0.9632 | 0.9632 |
+| DAC step at the sensor, mV, own row (dac.dac_step_mv) | 3.80..3.88 | extracted | 3.851 | 3.850 | 3.850 | 3.853 | 3.853 |
+| DAC DNL at the major carries, LSB, own row (dac.dac_dnl_lsb) | -0.5..0.5 | extracted | -0.108 | -0.107 | -0.109 | -0.107 | -0.110 |
+| plate switches, kohm, own row (dac.ron_drv_kohm) | at most 5 at ss_cold | extracted | 2.06 | 2.50 | 2.61 | 1.35 | 1.28 |
+| sensor switch, kohm, own row (dac.ron_tg_kohm) | at most 5 at ss_cold | extracted | 0.66 | 1.26 | 3.22 | 0.33 | 0.29 |
+| preamp1's recovery from a search trial, ns, own row (preamp.recovery_ns) | at most 2400 | extracted | 1976 | 2231 | 1850 | 1965 | 1749 |
+| ramp reset with vstart's source, kohm, own row (reset.reset_kohm) | at most 6 at ss_cold | schematic |  |  | 2.42 |  |  |
+| failed checks of the logic's bench around the model (logic.failures) | 0 | RTL and model | 0 |  |  |  |  |
+| outputs unknown after reset, Icarus (logic.unknowns) | 0 | RTL | 0 |  |  |  |  |
+| worst setup slack, slow and fast Liberty with a 5% derate, ns (flow.setup_slack_ns) | at least 0 | routed | 8.74 |  |  |  |  |
+| worst hold slack, ns (flow.hold_slack_ns) | at least 0 | routed | 0.14 |  |  |  |  |
+| routing and antenna violations (flow.violations) | 0 | routed | 0 |  |  |  |  |
 
-The benches also print figures that no row judges. The baseline code is 90 for 0.35 V at every
-corner (90.4 ideal with the 3.851 mV step). Preamp1 has 36 to 40 dB of gain and 55 to 63 dB of
-rail rejection at 1 MHz (preamp.psrr_1m_db, 55 at ff_hot), and psrr prints the least voltage
-across preamp1's tail under the sine, 0.535 V at ss_cold. The noise bench lists its five largest
-sources at the AZ instant and at the crossing. At ss_hot the noise is 55 uV from the charge
-that AZ leaves on VX, 24 uV from preamp2's held input, 13 uV from the sensor's sampling and 57 uV
-at the crossing, referred to the sensor.
-
-The power bench runs the control logic as the kit's transistors from its Yosys netlist. That
-netlist is synthesised with a 32-clock wait after reset in place of 1024, because 1024 clocks of
-3,400 transistors would take the run past an hour; its counter, state and registers are the same
-cells, and the power is to be averaged over the search and two conversions, after the wait. The
-power row is not measured yet: with the 20 ns time-step cap of the channel benches, ngspice loses
-transitions of the kit's flip-flops and the logic miscounts. A 1 ns cap counts exactly but makes
-the run about an hour long, and it has not been run (see `doc/failures.rst`).
+The logic's rows and the flow's have no corner of their own: the logic's bench runs the RTL in Icarus,
+and the flow times the routed logic at the kit's slow and fast Liberty corners. The model, power,
+logic and flow figures are from `signoff sim` runs of 2026-12-23 on the same netlists.
 
 The blocks' shortest benches were also run at the crossings of the corners, and the step with
 ten mismatch samples at tt and ss_hot, outside CI; `doc/crossings.rst` records them. Rows not
-met yet, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+met yet are listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
@@ -124,8 +126,9 @@ of `signoff/armox.toml` simulates the extracted cell in place of its schematic.
 ## Using it
 
 You need the tools of this machine: ngspice 45 with d_cosim, Verilator, Yosys with read_slang,
-Icarus Verilog, the sky130A PDK in `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is
-the project's sign-off: `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
+Icarus Verilog, OpenROAD with OpenSTA and OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen,
+KLayout, the sky130A PDK in `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the
+project's sign-off: `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the channel's main job, the tracked +50 mV step at the typical corner, which prints the
@@ -138,15 +141,13 @@ in `signoff/`):
 
     make test
 
-`make step CORNER=ss_hot` runs another corner. `make crossings` runs the blocks' shortest benches
-at the crossings of the corners and the step with mismatch, outside CI (see
-`doc/crossings.rst`). `.ci/run` installs what is missing and calls
-`make test`. On 8 cores the whole run took 62 minutes (2026-12-22, with three other ngspice runs
-on the machine) and ended SIGNOFF OPEN for `signoff/armox.toml`. `signoff/armox_front.toml`
-ended SIGNOFF FAIL on its row step_extracted, which that run showed met in figure and which is now
-listed in `signoff/pending` (signoff holds the row to layouts of the blocks that are not drawn).
-The power bench and the psrr runs are the longest. A step run at one corner takes about 7
-minutes.
+`make step CORNER=ss_hot` runs another corner. `make flow` routes the control logic into
+`build/flow`. `make model_params` refreshes `model/armox_tt.params`, the model's typical
+parameters that the logic's bench reads, from the model bench at tt. `make datasheet_plots`
+draws the datasheet's curves from the last whole run of `signoff/armox.toml`; it needs
+matplotlib (from PyPI), which nothing else uses. `make crossings` runs the blocks' shortest
+benches at the crossings of the corners and the step with mismatch, outside CI (see
+`doc/crossings.rst`). `.ci/run` installs what is missing and calls `make test`.
 
 ## Layout of the repository
 
@@ -155,9 +156,11 @@ minutes.
 | `spice/` | one subcircuit a block, with the reason for each size beside its device |
 | `layout/` | the Magic Tcl script that draws `armox_front` |
 | `rtl/` | the control logic and its d_cosim wrapper |
-| `benches/` | ngspice decks, one a bench; `channel.inc` and `cosim.inc` hold the channel and its logic for the benches that run both |
+| `benches/` | ngspice decks, one a bench; `channel.inc` and `cosim.inc` hold the channel and its logic for the benches that run both; the command benches `model.py`, `power.py`, `logic.py` and `flow.py` with their decks and testbenches in folders of the same names |
 | `signoff/` | `armox.limits.toml` and `armox_front.limits.toml` (the specification's corners and rows, locked), `armox.toml` (cells, benches and the channel's own rows), `armox_front.toml` (the drawn core), `pending` |
 | `crossings/` | the configuration of the crossing corners, run by `make crossings` |
-| `scripts/` | synthesis of the logic and its conversion to the kit's cells for the power bench, the layout's picture |
+| `model/` | the real-number model of the analog block and its typical parameters (generated by `make model_params`) |
+| `flow/` | the logic's stock OpenROAD flow: its script, design configuration and SDC |
+| `scripts/` | the layout's picture and the datasheet's curves |
 | `tests/` | unit tests of the scripts; `tests/cases/` holds their inputs, `tests/faults/` the planted faults that signoff applies to a copy |
-| `doc/` | `design_review.rst` (the review findings and the runs that answer them), `failures.rst` (design failures with cause and fix), `crossings.rst` (the crossing and mismatch runs), `armox_front.png` (made by `make layout_png`) |
+| `doc/` | `datasheet.rst` (the user guide with every row's figure), `design_review.rst` (the review findings and the runs that answer them), `failures.rst` (design failures with cause and fix), `crossings.rst` (the crossing and mismatch runs), `armox_front.png` (made by `make layout_png`) and the curves `plot_*.png` (made by `make datasheet_plots`) |
