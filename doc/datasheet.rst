@@ -33,8 +33,10 @@ DAC, MSB first, 64 clocks a bit. The DAC then sits within one step (3.85 mV
 at the sensor) below the baseline, and that code is kept as the baseline
 code. Each conversion applies the baseline code, releases the ramp and
 counts clocks until the comparator trips. The code is the change from the
-baseline in LSBs plus a pedestal of 16 to 27 codes, set by the DAC step's
-remainder and the comparator's delay. A conversion that never crosses reads
+baseline in LSBs plus the zero-change code, a pedestal set by the comparator's
+delay and by where the baseline falls within a DAC step: 17 to 27 codes at
+0.35 V over the corners on transistors, and 4 to 29 over the whole baseline
+range on the model. A conversion that never crosses reads
 1023 with ``ovr``, and one that has crossed at the ramp's start reads 0 with
 ``udr``.
 
@@ -144,7 +146,7 @@ Characteristics
 ---------------
 
 Each figure comes from a bench of ``signoff/armox.toml`` in the CI run named
-at the end of this section. The view says what was simulated: *extracted*
+below the table. The view says what was simulated: *extracted*
 means ``armox_front`` (the input network and preamp1) extracted from its
 layout, capacitance only, with the other blocks as their schematics and the
 logic co-simulated in d_cosim where the bench runs the channel; *model*
@@ -190,7 +192,7 @@ specification's.
    * - Zero-change code over 96 baselines, 0.13 to 0.95 V (model.residue_codes)
      - 0..40
      - model
-     - 4..24, 5..29, 7..29, 5..19, 5..19
+     - 5..24, 6..29, 7..29, 5..19, 5..19
      - met
    * - +200 mV wide step, codes (wide.step_codes)
      - 190..210 at tt, 130..270
@@ -200,7 +202,7 @@ specification's.
    * - Wide step in the model (model.model_wide_step_codes), no row
      -
      - model
-     - 202, 262, 255, 158, 151
+     - 202, 262, 254, 158, 151
      -
    * - Wide-to-fine slope, 10 mismatch samples (ramp.ratio)
      - 3.94..4.06
@@ -235,7 +237,7 @@ specification's.
    * - Fine-range INL, best-fit line (model.inl_lsb)
      - -1..1 LSB
      - model
-     - see the INL plot
+     - -0.18..0.79, -0.27..1.35, -0.14..0.66, -0.10..0.34, -0.10..0.42
      - stretch, unmet at ss_hot
    * - V-to-I loop phase margin (loops.vi_pm_deg)
      - at least 60 deg
@@ -318,13 +320,15 @@ specification's.
      - 0
      - met
 
-The transistor rows are from the CI run of ``make test`` on 2026-12-22; the
-circuits have not changed since. The model, power, logic and flow rows are
-from ``signoff sim`` runs of 2026-12-23 on the same netlists (model bench at
-five corners, power bench at tt, logic and flow benches). The step_extracted
-row is open only because signoff asks for layouts of the blocks that are not
-drawn (see ``signoff/pending``); row step runs the same deck on the same
-netlist.
+Every figure is from the CI run of ``make test`` in a clean clone on
+2026-12-23 (``signoff run`` on ``signoff/armox.toml`` and
+``signoff/armox_front.toml``). The step_extracted row is open only because
+signoff asks for layouts of the blocks that are not drawn (see
+``signoff/pending``); row step runs the same deck on the same netlist. The
+model bench's own transistor run of the +50 mV step reads 258 codes at
+ss_hot where the step bench reads 257, because it stops after that
+conversion and so takes other time steps; agree_codes compares the model with
+the former.
 
 The benches print more than their rows judge. The baseline code is 90 for
 0.35 V at every corner, and 246 for 0.95 V at ss_cold. preamp1 has 36 to
@@ -333,12 +337,15 @@ The benches print more than their rows judge. The baseline code is 90 for
 Curves
 ------
 
+``scripts/datasheet_plots.py`` (``make datasheet_plots``) draws these curves
+from the benches' outputs of the same CI run.
+
 .. image:: plot_transfer.png
 
 The fine-range transfer from the model's INL sweep at the five corners: the
 code against the change from a tracked 0.35 V baseline. The slope follows
-R*C, so a code is 250 uV at tt and between about 190 and 340 uV at the
-extremes.
+R*C, so a code is about 250 uV at tt, 195 uV at the slow corners and 325 uV
+at the fast ones.
 
 .. image:: plot_residue.png
 
@@ -355,8 +362,11 @@ scratch run of the baseline bench).
 
 The fine-range INL against the least-squares line, on the model, each point
 the mean of eight codes an eighth of an LSB apart. The first point, about 60
-codes into the ramp, stands highest, because the comparator's trip level
-is still settling while the latch starts to fire.
+codes into the ramp, stands highest, because in the model the comparator's
+trip level is still settling from its value with the latch idle to its value
+with the latch firing. The small steps elsewhere are the
+sweep's own: its levels are set from the mean ramp rate, so the eight codes
+of a level do not span exactly one LSB.
 
 .. image:: plot_noise.png
 
@@ -373,9 +383,11 @@ The model
 
 ``model/armox_model.sv`` models the analog block with the same ports as the
 logic sees. VX is the sum of the sensor's, the DAC's and the ramp's charges
-over the node's capacitance, written with the small-signal ratios at the
-trip point, and a charge step kicks the ramp node, which the reset pulls
-back with its own time constant. The ramp's rate is a table against VX,
+over the node's capacitance, written with the DAC's and the ramp's
+small-signal ratios at the trip point. k_S and VX's step at the opening of
+AZ are fitted so that VX lands where the transistors put it in two
+zero-change cycles, at 0.35 V and 0.95 V. A charge step kicks the ramp node,
+which the reset pulls back with its own time constant. The ramp's rate is a table against VX,
 because its load through C_R follows preamp1's input. preamp1 is a gain
 with one pole and an output that clips at a level set so that it recovers
 from the MSB trial in the time the preamp bench measures. preamp2 stores
@@ -387,8 +399,8 @@ latch firing, with vcm's time constant.
 The model bench (``benches/model.py``) takes every parameter at each corner
 from four short runs on the same netlist: ``ratios.sp`` (AC ratios at the
 trip point), ``fixture.sp`` (the channel on static controls: AZ and plate
-steps, each DAC bit, a long fine ramp, a wide ramp and a zero-change
-conversion), the preamp bench (gain, pole and recovery), and a transistor run
+steps, each DAC bit, a long fine ramp, a wide ramp and zero-change cycles at
+0.35 V and 0.95 V), the preamp bench (gain, pole and recovery), and a transistor run
 of the +50 mV step that stops after that conversion. It then runs the model
 for the same step in both ranges, the 96-baseline sweep and the INL sweep.
 ``make model_params`` refreshes ``model/armox_tt.params``, the typical set

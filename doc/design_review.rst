@@ -8,7 +8,7 @@ that covers it with what that run showed. Unless a row says otherwise, every
 figure is from a simulation of the named bench at the named corner with
 ``armox_front`` extracted from its layout and the other blocks as schematics
 (``signoff sim signoff/armox.toml BENCH --corner CORNER``, runs of
-2026-12-22), or from the CI run of ``signoff run`` where it says so. A run
+2026-12-22 and 2026-12-23), or from a CI run of ``signoff run`` where it says so. A run
 that has not been made says so.
 
 Severity: *high* breaks a binding row of the specification at some corner,
@@ -183,7 +183,8 @@ Limits, errors and mode changes
        conversion. Row logic_bench: the logic's bench around the model
        asserts both requests mid-conversion and on the clock of ``valid``
        and reads 0 failures, and 4 with the planted fault
-       ``result_range_live`` (range_o loaded from the synchronised pin).
+       ``result_range_live`` (range_o loaded from the synchronised pin),
+       which CI's faults check caught.
    * - L6
      - Range units in weak inversion spread past the ratio's 1.5%.
      - high
@@ -356,6 +357,9 @@ Cases from the second review
      - medium
      - The layout fault is caught by LVS and the circuit fault by the dac
        bench, and no fault reruns the step bench.
-     - The CI run of 2026-12-22 took 62 minutes on 8 cores, with three
-       other ngspice runs on the machine. The power bench, with the logic as
-       transistors (R7), is its longest single run.
+     - The CI run of 2026-12-23 took 61 minutes on 8 cores: 27 for the
+       rows of ``signoff/armox.toml``, 24 for its three faults and 10 for
+       ``signoff/armox_front.toml``. The model bench's transistor run stops
+       after the +50 mV conversion (140 us of the step bench's 192 us). The
+       model fault reruns the model bench at five corners, the longest part
+       of the faults check.

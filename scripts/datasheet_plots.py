@@ -82,7 +82,9 @@ def main():
         axis.plot(means, model.inl(levels, means), ".-", markersize=3, linewidth=0.6, label=corner)
     axis.set_xlabel("fine code")
     axis.set_ylabel("INL (LSB)")
-    axis.set_ylim(-1, 1)
+    axis.set_ylim(-1.5, 1.5)
+    for limit in (-1, 1):
+        axis.axhline(limit, color="k", linewidth=0.8, linestyle="--")
     axis.set_title("Fine-range INL against the best-fit line, model", fontsize=9)
     axis.legend(fontsize=7, ncol=5, loc="lower center")
     save(fig, out / "plot_inl.png")
@@ -98,7 +100,7 @@ def main():
     axis.barh([label for _, label in names], [figures[name] for name, _ in names], color="#4060a0")
     axis.axvline(120, color="k", linewidth=0.8, linestyle="--")
     axis.set_xlabel("uV rms at the sensor (.noise estimate)")
-    axis.set_title("Comparator noise at ss_hot, schematic with the core extracted", fontsize=9)
+    axis.set_title("Comparator noise at ss_hot, core extracted", fontsize=9)
     save(fig, out / "plot_noise.png")
 
 

@@ -55,7 +55,7 @@ down by mirrors, so the LSB follows only R times C.
 `doc/datasheet.rst` is the channel's datasheet: pins, operating conditions, every row with its
 figure, view and run, and the main curves. Its table is repeated here. Unless a row says
 otherwise, the figures were made by the named bench in the CI run of `make test` in a clean
-clone on 2026-12-22, which runs `signoff run` on `signoff/armox.toml` and `signoff/armox_front.toml`.
+clone on 2026-12-23, which runs `signoff run` on `signoff/armox.toml` and `signoff/armox_front.toml`.
 *Extracted* means that `armox_front` (the input network and preamp1) was simulated as extracted
 from its layout, capacitance only, with the other blocks as their schematics and the logic in
 d_cosim where the bench runs the channel; `signoff` labels such figures "on the schematic", and
@@ -71,11 +71,11 @@ rows.
 | zero-change fine code after tracking 0.35 V (step.zero_codes) | 0..40 | extracted | 21 | 27 | 25 | 18 | 17 |
 | zero-change fine code after a wide overrange, own row (step.zero_after_overrange_codes) | 0..40 | extracted | 20 | 25 | 22 | 17 | 16 |
 | zero-change code after tracking 0.95 V, own row (baseline.zero_codes) | 0..40 at ss_cold | extracted |  |  | 29 |  |  |
-| zero-change code over 96 baselines from 0.13 to 0.95 V (model.residue_codes) | 0..40 | model | 4..24 | 5..29 | 7..29 | 5..19 | 5..19 |
+| zero-change code over 96 baselines from 0.13 to 0.95 V (model.residue_codes) | 0..40 | model | 5..24 | 6..29 | 7..29 | 5..19 | 5..19 |
 | +200 mV wide step, codes (wide.step_codes) | 190..210 at tt, 130..270 | extracted | 201 | 262 | 255 | 157 | 151 |
-| the wide step in the model, no row (model.model_wide_step_codes) |  | model | 202 | 262 | 255 | 158 | 151 |
+| the wide step in the model, no row (model.model_wide_step_codes) |  | model | 202 | 262 | 254 | 158 | 151 |
 | model minus transistors on the +50 mV step (model.agree_codes) | -4..4 | model | -1 | -2 | -1 | 1 | -1 |
-| fine-range INL, LSB, stretch (model.inl_lsb) | -1..1 | model | -0.17..0.84 | -0.26..1.30 | -0.17..0.70 | -0.11..0.41 | -0.12..0.45 |
+| fine-range INL, LSB, stretch (model.inl_lsb) | -1..1 | model | -0.18..0.79 | -0.27..1.35 | -0.14..0.66 | -0.10..0.34 | -0.10..0.42 |
 | wide-to-fine slope, 10 mismatch samples (ramp.ratio) | 3.94..4.06 | extracted | 3.998..4.034 | 3.994..4.028 | 3.995..4.037 | 4.006..4.037 | 4.007..4.045 |
 | code move under a 1 MHz, 20 mV rail sine (psrr.shift_codes) | at most 3 | extracted | 0 | 1 | 0 | 2 | 1 |
 | noise at the sensor, rms, .noise estimate, uV (noise.noise_uv) | at most 120 at ss_hot (60 stretch) | extracted |  | 84 |  |  |  |
@@ -98,8 +98,14 @@ rows.
 | routing and antenna violations (flow.violations) | 0 | routed | 0 |  |  |  |  |
 
 The logic's rows and the flow's have no corner of their own: the logic's bench runs the RTL in Icarus,
-and the flow times the routed logic at the kit's slow and fast Liberty corners. The model, power,
-logic and flow figures are from `signoff sim` runs of 2026-12-23 on the same netlists.
+and the flow times the routed logic at the kit's slow and fast Liberty corners.
+
+Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught
+in the same CI run. In `signoff/armox.toml`: the DAC's termination drawn and netlisted as one unit
+(dac_dnl, -1.05 LSB), the V-to-I converter's second output unit left out, which halves the ramp's
+slope (residue_model, 46 codes at ss_cold through the ramp rate the model bench measures), and a
+result register that loads the live range pin (logic_bench, 4 failures). In
+`signoff/armox_front.toml`: a bit-6 unit wired to plate7 in the layout (LVS).
 
 The blocks' shortest benches were also run at the crossings of the corners, and the step with
 ten mismatch samples at tt and ss_hot, outside CI; `doc/crossings.rst` records them. Rows not
@@ -147,7 +153,13 @@ parameters that the logic's bench reads, from the model bench at tt. `make datas
 draws the datasheet's curves from the last whole run of `signoff/armox.toml`; it needs
 matplotlib (from PyPI), which nothing else uses. `make crossings` runs the blocks' shortest
 benches at the crossings of the corners and the step with mismatch, outside CI (see
-`doc/crossings.rst`). `.ci/run` installs what is missing and calls `make test`.
+`doc/crossings.rst`). `.ci/run` installs what is missing and calls `make test`. On 8 cores the
+whole run took 61 minutes (3663 s, 2026-12-23, with nothing else running): 27 minutes for the rows
+of `signoff/armox.toml`, 24 for its faults, whose model fault reruns the model bench at five
+corners, and 10 for `signoff/armox_front.toml`. It ended SIGNOFF PASS for `signoff/armox.toml` and
+SIGNOFF OPEN for `signoff/armox_front.toml`, whose row step_extracted is met in figure and listed
+in `signoff/pending` (signoff holds the row to layouts of the blocks that are not drawn). A step
+run at one corner takes about 7 minutes.
 
 ## Layout of the repository
 
