@@ -106,8 +106,8 @@ Ordinary operation
        extracted 3.851 mV step) and a step of 198 codes. ``preamp``
        recovers at a 0.247 V baseline, just above a bit-6 decision, within
        the row (B1). Row residue_model: the model, which carries
-       preamp1's pole and its measured recovery, reads 0 to 30 codes over
-       96 baselines at the five corners (model bench, signoff sim runs of
+       preamp1's pole and its measured recovery, reads 5 to 29 codes over
+       96 baselines at the five corners (model bench, CI run of
        2026-12-23).
    * - O2
      - A separate pass device after a two-stage op-amp is a third gain
@@ -233,8 +233,9 @@ Cases from the second review
        its fixture (51 ns at tt), in its baseline sweep.
      - Row residue_top of ``signoff/armox.toml``, bench ``baseline`` at
        ss_cold with a 0.95 V baseline: zero-change code 29 (CI run), no
-       underrange. The model reads 14 there, one DAC bit off (Design
-       failures).
+       underrange. The model reads 10 there, one DAC bit off, because the
+       trip point sits within a tenth of a DAC step of the next level
+       (Design failures; model bench, CI run of 2026-12-23).
    * - R2
      - The noise of the VCM divider is sampled at the AZ and again at the
        crossing, over 10 us apart, which breaks 120 uV by itself with 10 pF
@@ -326,8 +327,8 @@ Cases from the second review
      - ``preamp`` on the extracted ``armox_front`` (MSB trial, then bit 6,
        to a tenth of a DAC step): 1749 ns at ff_cold to 2231 ns at ss_hot.
        The model's preamp1 clips at the level that gives the same recovery
-       at each corner, and its sweep (row residue_model) reads 0 to 30
-       codes over 96 baselines.
+       at each corner, and its sweep (row residue_model) reads 5 to 29
+       codes over 96 baselines (CI run of 2026-12-23).
    * - R10
      - At ss_cold a reset of 15 kohm drives C_RAMP + C_R (31 pF) during AZ
        with a tau of 470 ns, and the zero-change code after a wide
