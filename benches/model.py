@@ -10,14 +10,15 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+from spice_deck import BenchError, read_values
+from spice_deck import run_deck as run_deck_text
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CLOCK = 50e-9
 R_LOAD = 10e3
 
 
-class BenchError(Exception):
-    pass
 
 
 def progress(message):
@@ -261,10 +262,13 @@ def fixture_parameters(wave, k_r):
     return parameters
 
 
+RATIO_FIGURES = ("k_s", "k_r") + tuple(f"dac_weight_{bit}" for bit in range(8))
+PREAMP_FIGURES = ("gain_db", "tau_ns", "recovery_ns", "end_overdrive_mv", "lsb_vx_uv")
+
+
 def ratio_parameters(figures):
     """k_s, k_r and the DAC's bit weights at the trip point, from the ratios run."""
-    names = ["k_s", "k_r"] + [f"dac_weight_{bit}" for bit in range(8)]
-    missing = [name for name in names if name not in figures]
+    missing = [name for name in RATIO_FIGURES if name not in figures]
     if missing:
         raise BenchError(f"the ratios run printed no {', '.join(missing)}")
     if not (0 < figures["k_s"] < 1 and 0 < figures["k_r"] < 1):
@@ -279,7 +283,7 @@ def ratio_parameters(figures):
 def preamp_parameters(figures):
     """Preamp1's gain, pole and output limit, the limit set so that the model recovers from
     the MSB trial exactly as the preamp bench measured it."""
-    for name in ("gain_db", "tau_ns", "recovery_ns", "end_overdrive_mv", "lsb_vx_uv"):
+    for name in PREAMP_FIGURES:
         if name not in figures:
             raise BenchError(f"the preamp run printed no {name}")
     gain = 10 ** (figures["gain_db"] / 20)
@@ -390,50 +394,13 @@ def write_parameters(path, parameters, corner):
 
 # ---------------------------------------------------------------- ngspice
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
-
-
-def parse_figures(text):
-    """Every 'name = number' line of a log; a line of that form that holds no number fails."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"cannot read the figure in '{line.strip()}'") from None
-    return figures
-
-
-def expand_includes(text, folder):
-    """Inline a deck's includes of bench files, so that the deck runs from any folder."""
-    lines = []
-    for line in text.splitlines():
-        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if match and not match.group(1).startswith(("/", "$")):
-            target = (folder / match.group(1)).resolve()
-            if target.suffix == ".inc":
-                lines.append(expand_includes(target.read_text(), target.parent))
-                continue
-            line = f".include {target}"
-        lines.append(line)
-    return "\n".join(lines).replace("$ROOT", str(ROOT))
-
-
-def run_deck(name, body_path, work, header, netlist, analog=True):
-    """Run one deck with the corner's header and the cells' netlist; return its log."""
-    body = pathlib.Path(body_path).read_text().splitlines()
-    text = expand_includes("\n".join(body[1:]), pathlib.Path(body_path).parent)
-    text = re.sub(r"^\.control\s*$", ".control\nset num_threads=1", text, count=1, flags=re.MULTILINE)
-    deck = [body[0], f".include {header}", f".include {netlist}"]
-    if analog and "armox_analog.spice" not in text:
-        deck.append(f".include {ROOT / 'spice' / 'armox_analog.spice'}")
-    deck.append(text)
+def run_deck(name, body_path, work, includes):
+    """Run one deck with the given includes after its title; return its folder and log."""
+    text = run_deck_text(body_path, ROOT, includes)
+    deck = re.sub(r"^\.control\s*$", ".control\nset num_threads=1", text, count=1, flags=re.MULTILINE)
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    (folder / "run.sp").write_text(deck)
     progress(f"{name}: ngspice")
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -519,23 +486,27 @@ def main():
         raise BenchError(f"iverilog failed: {done.stderr.strip()}")
 
     # Block runs and the transistor run, side by side
-    decks = {"fixture": BENCHES / "model" / "fixture.sp", "ratios": BENCHES / "model" / "ratios.sp",
-             "preamp": BENCHES / "preamp.sp", "step50": BENCHES / "model" / "step50.sp"}
+    # The fixture and the ratios run instantiate armox_analog, which is no listed cell
+    analog = [header, netlist, ROOT / "spice" / "armox_analog.spice"]
+    decks = {"fixture": (BENCHES / "model" / "fixture.sp", analog),
+             "ratios": (BENCHES / "model" / "ratios.sp", analog),
+             "preamp": (BENCHES / "preamp.sp", [header, netlist]),
+             "step50": (BENCHES / "model" / "step50.sp", [header, netlist])}
     with ThreadPoolExecutor(max_workers=4) as pool:
-        jobs = {name: pool.submit(run_deck, name, path, work, header, netlist, name != "preamp")
-                for name, path in decks.items()}
+        jobs = {name: pool.submit(run_deck, name, path, work, includes)
+                for name, (path, includes) in decks.items()}
         runs = {name: job.result() for name, job in jobs.items()}
 
-    parameters = ratio_parameters(parse_figures(runs["ratios"][1]))
+    parameters = ratio_parameters(read_values(runs["ratios"][1], RATIO_FIGURES))
     wave = read_wrdata(runs["fixture"][0] / "fixture.dat", FIXTURE_SIGNALS)
     parameters.update(fixture_parameters(wave, parameters["k_r"]))
     parameters["k_s_ac"] = parameters["k_s"]
     parameters["k_s"], parameters["v_inj"] = zero_levels(wave, parameters)
-    parameters.update(preamp_parameters(parse_figures(runs["preamp"][1])))
+    parameters.update(preamp_parameters(read_values(runs["preamp"][1], PREAMP_FIGURES)))
     parameters["v_trip_idle"], parameters["v_trip"] = trip_levels(wave, parameters)
     parameters_path = work / f"armox_{corner}.params"
     write_parameters(parameters_path, parameters, corner)
-    transistor = parse_figures(runs["step50"][1])
+    transistor = read_values(runs["step50"][1], ("zero_codes", "step_codes", "baseline_code"))
     for name in ("zero_codes", "step_codes", "baseline_code"):
         if name not in transistor:
             raise BenchError(f"the transistor run printed no {name}")

@@ -28,7 +28,7 @@ module armox_model (
     real v_inj;                        // VX step when AZ opens
     real v_trip;                       // VX above its AZ level where the comparator trips, latch firing
     real v_trip_idle;                  // the same with the latch idle
-    real tau_trip;                     // ns, vcm's settling between the two
+    real tau_trip;                     // ns, vcm's time constant, taken for the settling between the two
     real rho;                          // extra VX, as a share of a settled step, while the ramp node settles
     real tau_rn;                       // ns, ramp node's settling in reset
     real gain;                         // preamp1's gain
@@ -213,7 +213,7 @@ module armox_model (
         charge = k_s * plate + dac_level(dac);
 
         // Ramp node: settle in reset; once released, follow the ramp's start, then its
-    // rate, which follows VX because preamp1's input loads the ramp node through C_R
+        // rate, which follows VX because preamp1's input loads the ramp node through C_R
         if (ramp_rst) begin
             running = 1'b0;
             ramp_rel = ramp_rel * $exp(-DT / tau_rn);
@@ -231,8 +231,9 @@ module armox_model (
                 ramp_rel += ramp_rate(ramp_wide, vx) * DT / 50.0;
         end
 
-        // The latch's kickback and preamp1's input pair pull vcm through its divider,
-        // so the trip level settles to another value while the latch fires every clock
+        // The fixture's crossings put the trip level lower on a long ramp than on one
+        // that starts near it, so the level settles from its idle value to its firing
+        // value while the latch fires every clock, with vcm's time constant
         trip += ((latch_en ? v_trip : v_trip_idle) - trip) * (1.0 - $exp(-DT / tau_trip));
 
         // VX: held at the trip point in AZ, floating after it

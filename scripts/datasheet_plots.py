@@ -43,6 +43,7 @@ def main():
     args = parser.parse_args()
     spec = pathlib.Path(args.spec)
     out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
 
     # fine-range transfer from the model's INL sweep
     fig, axis = figure()
@@ -93,9 +94,9 @@ def main():
     path = spec / "noise" / "ss_hot" / "run.log"
     if not path.is_file():
         raise SystemExit(f"datasheet_plots: {path} is missing")
-    figures = model.parse_figures(path.read_text())
     names = [("az_uv", "AZ, preamp1"), ("az2_uv", "AZ, preamp2"), ("sens_uv", "sensor sampling"),
              ("conv_uv", "crossing"), ("noise_uv", "total")]
+    figures = model.read_values(path.read_text(), [name for name, _ in names])
     fig, axis = figure()
     axis.barh([label for _, label in names], [figures[name] for name, _ in names], color="#4060a0")
     axis.axvline(120, color="k", linewidth=0.8, linestyle="--")

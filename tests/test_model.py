@@ -262,11 +262,13 @@ class Logs(unittest.TestCase):
     def test_figures(self):
         print("model: figures from a log")
         text = (CASES / "step50.log").read_text()
-        figures = model.parse_figures(text)
+        figures = model.read_values(text, ("zero_codes", "step_codes"))
         self.assertEqual(figures["zero_codes"], 21)
         self.assertEqual(figures["step_codes"], 198)
         with self.assertRaises(model.BenchError):
-            model.parse_figures("step_codes = nan-ish\n")
+            model.read_values("step_codes = nan-ish\n", ("step_codes",))
+        with self.assertRaises(model.BenchError):
+            model.read_values(text, ("zero_codes", "agree_codes"))
 
     def test_results(self):
         print("model: the sweep's result lines")
