@@ -209,7 +209,10 @@ specification's.
      - extracted
      - 3.998..4.034, 3.994..4.028, 3.995..4.037, 4.006..4.037, 4.007..4.045
      - met
-   * - Code move under a 1 MHz, 20 mV rail sine (psrr.shift_codes)
+   * - Code move under a 1 MHz, 20 mV rail sine, worst of two phases: the
+       sine starting upward from zero at the conversion's AZ start, and a
+       quarter period earlier (its peak at the AZ start); the search runs
+       before the sine (psrr.shift_codes)
      - at most 3
      - extracted
      - 0, 1, 0, 2, 1

@@ -77,7 +77,7 @@ rows.
 | model minus transistors on the +50 mV step (model.agree_codes) | -4..4 | model | -1 | -2 | -1 | 1 | -1 |
 | fine-range INL, LSB, stretch (model.inl_lsb) | -1..1 | model | -0.18..0.79 | -0.27..1.35 | -0.14..0.66 | -0.10..0.34 | -0.10..0.42 |
 | wide-to-fine slope, 10 mismatch samples (ramp.ratio) | 3.94..4.06 | extracted | 3.998..4.034 | 3.994..4.028 | 3.995..4.037 | 4.006..4.037 | 4.007..4.045 |
-| code move under a 1 MHz, 20 mV rail sine (psrr.shift_codes) | at most 3 | extracted | 0 | 1 | 0 | 2 | 1 |
+| code move under a 1 MHz, 20 mV rail sine, worst of two phases: the sine starting upward from zero at the conversion's AZ start, and a quarter period earlier (its peak at the AZ start); the search runs before the sine (psrr.shift_codes) | at most 3 | extracted | 0 | 1 | 0 | 2 | 1 |
 | noise at the sensor, rms, .noise estimate, uV (noise.noise_uv) | at most 120 at ss_hot (60 stretch) | extracted |  | 84 |  |  |  |
 | power from the rail, logic included, uW (power.power_uw) | at most 220 at tt | extracted and routed | 151.8 (analog 69.4, logic 82.4) |  |  |  |  |
 | V-to-I phase margin, degrees (loops.vi_pm_deg) | at least 60 | schematic | 75.8 | 76.9 | 82.3 | 68.7 | 73.6 |
